@@ -1,0 +1,1 @@
+"""Aglet: double-height sequential cells for sky130A."""

@@ -1,0 +1,131 @@
+Design review findings
+======================
+
+The plan was reviewed once before any design work, and its fourteen findings
+are kept here with the test or run that now covers each. A row whose cover
+belongs to a later part of the plan says *not yet covered*, and its item
+stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - pdngen's followpins treats an R0 ``aglet_dbl`` row as a unithd row and
+       puts VDD on its upper edge, where the unithd rows carry VSS, so the
+       routed block shorts the supplies.
+     - high
+     - The block's own ``pdn.tcl`` draws the met1 rails from the unithd rows
+       only.
+     - Not yet covered: the routed block comes later
+       (``check_power_grid`` and signoff's LVS of the block).
+   * - R2
+     - Comparing Magic types in the round trip fails a correct cell, because
+       Magic keeps one type per point and splits metal1 around each viali.
+       Magic's via1 is 0.26 um, not the 0.15 um cut.
+     - high
+     - Compare per GDS layer after expanding every type through
+       ``aglet/layers.py``. via1 is 0.26 um in .mag and makes a centred
+       0.15 um cut in GDS.
+     - The via1 half: ``tests/test_writers.py::test_via1_makes_a_centred_cut``.
+       The comparison half is not yet covered (round-trip tests).
+   * - R3
+     - Dropping one inverter from an odd delay chain turns the pulse into a
+       near-level of nanoseconds, which a pulse row with only a floor of 1.25
+       accepts. A shorter chain of the right polarity can pass as well.
+     - high
+     - A delay stage is one inverter pair, the pulse row is bounded from 1.25
+       to 2.0, and the patched cell is run at ss before the fault is
+       committed.
+     - Not yet covered: the ``[[fault]]`` entry for ``aglet_plat_1``.
+   * - R4
+     - The planted fault has no build that regenerates only the patched cell,
+       so signoff extracts the clean layout, or a nested ``make`` re-runs
+       signoff and times out.
+     - high
+     - ``make cell CELL=name`` rebuilds one cell's layout and LEF. The patch
+       changes the generator and the CDL together.
+     - ``make cell`` exists. The fault entry that uses it is not yet covered.
+   * - R5
+     - Eleven bisection rounds a search and 36 searches a cell and corner, at
+       about 6 s of model loading per ngspice process, need over 19 minutes
+       of CI on 2 cores against 12 planned.
+     - high
+     - All searches of a cell and corner run in one ngspice process with a
+       control loop, brackets start from the neighbouring point, and a cell
+       and corner uses at most four processes.
+     - Not yet covered: the timed characterisation run.
+   * - R6
+     - ``aglet_tspcffr_1`` had no RESET_B capacitance, clear arc, recovery or
+       removal, so signoff's liberty check fails. Releasing RESET_B with CLK
+       high after a captured 1 can raise Q without a clock edge.
+     - high
+     - Characterise RESET_B fully and test its release in both CLK phases.
+     - Not yet covered: ``aglet_tspcffr_1`` is not drawn.
+   * - R7
+     - li1 crossing under the middle rail on the first or last track lies
+       0.145 um from a kit neighbour's li1 rail (y = 2.635 to 2.805 um),
+       under li.3 (0.17 um).
+     - medium
+     - li1 between y = 2.465 and 2.975 um keeps 0.17 um from both side
+       edges.
+     - ``tests/test_template.py`` (cases at 0.165 and 0.17 um from each edge,
+       and every generated cell), and signoff's abutment check.
+   * - R8
+     - The retention bench held D constant. With D changed after the last
+       edge a floating node can fail in 0.4 us where the bench reported about
+       100 us.
+     - medium
+     - Stall cases with D changed just after the last edge, and a C dV / I
+       check on the worst case.
+     - Not yet covered: the retention bench.
+   * - R9
+     - The output word, ``word_valid`` and ``crc_ok`` had no reset, so Icarus
+       shows X until the first frame ends and the cycle-by-cycle comparison
+       fails on every seed.
+     - medium
+     - ``word_valid`` and ``crc_ok`` on reset flip-flops, ``word`` and
+       ``crc_ok`` undefined in the model until the first ``word_valid``, and
+       any later X is a mismatch.
+     - Not yet covered: the block's Icarus comparison.
+   * - R10
+     - Datasheets read signoff's spec table but were built before the run,
+       which empties its folder first.
+     - medium
+     - Datasheets are written after the run from ``report.json``, name the
+       run, and stay out of ``[[rebuilt]]``.
+     - Not yet covered: the datasheet step.
+   * - R11
+     - The shipped ``dfxtp_1`` netlist has no parasitics, so extracted cells
+       compared with it look far worse than they are.
+     - medium
+     - Add ``dfxtp_1`` extracted by ``signoff extract`` and base every claim
+       on that column.
+     - Not yet covered: the energy bench's extracted rows.
+   * - R12
+     - ``aglet_plat_1`` drives four gates from CLK and switches five internal
+       nodes a cycle, about 34 fJ against 21 fJ for ``dfxtp_1``.
+     - medium
+     - The cell table says four gates, the datasheet states the loss, and the
+       least-energy claim rests on the shared cells.
+     - Not yet covered: the energy bench.
+   * - R13
+     - The shift register's clock-to-Q (about 70 ps) is shorter than the
+       pulsed latches' transparency (to about 130 ps), so the word paths miss
+       hold by about 60 ps plus skew, and hold buffers may eat the saving.
+     - medium
+     - The word loads through a mux2, and hold buffers are counted in the
+       hold bench and the block's energy.
+     - Not yet covered: OpenSTA hold slack and ``make block-energy``.
+   * - R14
+     - Magic's DRC of the re-read copy can read zero in the default fast
+       style, or when counted before ``drc catchup``.
+     - low
+     - Set ``drc(full)``, count after ``drc catchup`` with the cell loaded,
+       and fail on a wrong style or an empty cell.
+     - Not yet covered: the round trip's seeded li1 spacing of 0.16 um.
