@@ -9,6 +9,9 @@ M1_END = 60
 POLY_SIDE = 50      # poly past a licon
 POLY_END = 80
 NPC_MARGIN = 100
+END = 215           # gate centre to an end contact
+REACH = 340         # gate centre to the end of the diffusion past an end contact
+POLY_TO_DIFF = 75
 
 
 def box(cell, layer, x, y, width, height):
@@ -25,19 +28,10 @@ def gate(cell, kind, x, y0, y1):
     return cell.rect(kind, x - GATE // 2, y0, x + GATE // 2, y1)
 
 
-def diffusion(cell, kind, edges, y0, y1):
-    """Diffusion between consecutive x edges that are not gates: edges is [x0, x1, x2, ...], gates
-    lie between pairs (x1, x2), (x3, x4) and so on."""
-    for left, right in zip(edges[0::2], edges[1::2]):
-        cell.rect(kind, left, y0, right, y1)
-
-
-def diffusion_contact(cell, kind, x, y, reach_down=None, reach_up=None):
-    """One licon on diffusion, with li1 running 80 nm past it on both vertical ends, or further."""
+def diffusion_contact(cell, kind, x, y):
+    """One licon on diffusion, with li1 running 80 nm past it at both vertical ends."""
     cut(cell, kind, x, y)
-    low = y - CUT // 2 - LI_END if reach_down is None else min(reach_down, y - CUT // 2 - LI_END)
-    high = y + CUT // 2 + LI_END if reach_up is None else max(reach_up, y + CUT // 2 + LI_END)
-    cell.rect("locali", x - CUT // 2, low, x + CUT // 2, high)
+    cell.rect("locali", x - CUT // 2, y - CUT // 2 - LI_END, x + CUT // 2, y + CUT // 2 + LI_END)
 
 
 def poly_contact(cell, x, y, long_axis="y"):
@@ -53,3 +47,69 @@ def via(cell, x, y):
     """One mcon with its met1 pad, 60 nm past the cut on the vertical ends."""
     cut(cell, "viali", x, y)
     box(cell, "metal1", x, y, CUT + 2 * M1_SIDE, CUT + 2 * M1_END)
+
+
+def strip(cell, kind, gates, contacts, anchor, upward):
+    """One diffusion strip. gates: [(x, width)], contacts: [x]. The strip's rail-side edge is at anchor.
+    Returns {x: y} of every contact centre."""
+    gate_kind = "nmos" if kind == "ndiff" else "pmoshvt"
+    xs = sorted([x for x, _ in gates] + list(contacts))
+    left, right = xs[0] - (REACH - END), xs[-1] + (REACH - END)
+    if xs[0] in [x for x, _ in gates]:
+        left = xs[0] - REACH
+    if xs[-1] in [x for x, _ in gates]:
+        right = xs[-1] + REACH
+
+    def span(width):
+        return (anchor, anchor + width) if upward else (anchor - width, anchor)
+
+    # CHANNELS
+    width_at = dict(gates)
+    for x, width in gates:
+        gate(cell, gate_kind, x, *span(width))
+
+    # SOURCE AND DRAIN
+    edges = [left]
+    for x, _ in sorted(gates):
+        edges += [x - GATE // 2, x + GATE // 2]
+    edges.append(right)
+    ordered = sorted(gates)
+    centres = {}
+    for n, (x0, x1) in enumerate(zip(edges[0::2], edges[1::2])):
+        near = [width_at[g] for g, _ in ordered[max(0, n - 1):n + 1]]
+        width = max(near)
+        y0, y1 = span(width)
+        if len(near) == 2 and near[0] != near[1]:
+            # Step down 75 nm (poly.4) short of the narrower gate's poly
+            step = x1 - POLY_TO_DIFF if near[0] > near[1] else x0 + POLY_TO_DIFF
+            narrow = span(min(near))
+            wide = (x0, step) if near[0] > near[1] else (step, x1)
+            cell.rect(kind, wide[0], y0, wide[1], y1)
+            low, high = (step, x1) if near[0] > near[1] else (x0, step)
+            cell.rect(kind, low, narrow[0], high, narrow[1])
+        else:
+            cell.rect(kind, x0, y0, x1, y1)
+        for x in contacts:
+            if x0 < x < x1:
+                # A stepped piece takes its contact in the narrower part, which runs its whole length
+                low, high = span(min(near))
+                centres[x] = (low + high) // 2
+                diffusion_contact(cell, kind + "c", x, centres[x])
+
+    # ENDCAPS
+    for x, width in gates:
+        y0, y1 = span(width)
+        cell.rect("poly", x - GATE // 2, y0 - ENDCAP, x + GATE // 2, y0)
+        cell.rect("poly", x - GATE // 2, y1, x + GATE // 2, y1 + ENDCAP)
+    return centres
+
+
+def column(cell, x, y0, y1):
+    """A vertical poly wire on gate column x, broken where a channel already lies."""
+    channels = sorted((r.y0, r.y1) for r in cell.rects
+                      if r.layer in ("nmos", "pmoshvt") and r.x0 == x - GATE // 2 and r.y1 > y0 and r.y0 < y1)
+    start = y0
+    for low, high in channels + [(y1, y1)]:
+        if low > start:
+            cell.rect("poly", x - GATE // 2, start, x + GATE // 2, low)
+        start = max(start, high)

@@ -129,3 +129,62 @@ stands in ``signoff/pending``.
      - Set ``drc(full)``, count after ``drc catchup`` with the cell loaded,
        and fail on a wrong style or an empty cell.
      - Not yet covered: the round trip's seeded li1 spacing of 0.16 um.
+
+Second review
+-------------
+
+A second reading of the plan gave four more cases. Each was run in the shortest
+simulation that could show it, on the netlist that ``signoff extract`` writes
+for ``aglet_tspcff_1``, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 25 30
+
+   * - Case
+     - Failing case
+     - Outcome
+     - Fix and cover
+   * - 1
+     - The block keeps control state on dynamic nodes, and the port table
+       gives no limit on stopping clk. A 10 us stop could let the counter or
+       ``crc_ok`` drift, and the block could load ``word`` with no frame sent.
+     - Does not hold at 10 us for ``aglet_tspcff_1``: a scratch run at tt,
+       125 C kept every node on its side for 10 us in all four states. The
+       limit is real, though: with CLK low and Q at 0, qn crosses VDD/2 after
+       about 275 us.
+     - ``doc/deser.md`` states the clock-stop limit and the reset after a
+       longer stop. The block and ``aglet_tspcffr_1`` are not built yet, and
+       stand in ``signoff/pending``.
+   * - 2
+     - With D = Q = 0 the rising CLK edge lets stage 3 conduct while the
+       precharged node is still high, so Q can pulse 0-1-0, and no capture,
+       retention or energy figure sees it.
+     - Holds for the plan, which fixed neither the stack order nor the output
+       threshold: with the CLK nfet at qn and 0.65 um stage-3 nfets, Q pulses
+       to 0.82 VDD at tt and 1.0 VDD at ss (scratch sweep of the schematic).
+     - The y nfet sits at qn and the CLK nfet at VGND, and the output
+       inverter's threshold is low. The project's row ``glitch_tspcff_1``
+       bounds Q at 0.2 VDD through both CLK edges at 0.01 and 1.0 ns slew and
+       0.5 fF, at tt and ss on the extracted layout (0.0170 and 0.0178 in
+       ``signoff run signoff/aglet.toml``).
+       ``tests/test_glitch_bench.py`` runs the planted case
+       ``tests/faults/glitch_clock_at_qn.patch`` through the bench.
+   * - 3
+     - A capture at the setup limit leaves a dynamic node partly discharged,
+       and a 1 us stall at 125 C could then lose the bit, while both the setup
+       and the retention figures pass.
+     - Does not hold for ``aglet_tspcff_1``: after a capture at the setup
+       limit found at 125 C (tt), a 1 us stall high or low left every node at
+       least 0.46 V on its side and Q right (scratch runs).
+     - The retention bench, built with characterisation, takes cases with D's
+       last change at the Liberty setup limit, for both data values. It stands
+       in ``signoff/pending``.
+   * - 4
+     - The 16-bit shift register has no enable while a frame is 24 bits, so
+       ``word`` must load after data bit 16 and shows the next frame's data
+       for eight cycles beside the previous frame's ``crc_ok``.
+     - Holds for the plan, by reading its port and register tables.
+     - ``doc/deser.md`` requires ``word``, ``crc_ok`` and ``word_valid`` to
+       change on one edge, with the shift register held during the CRC bits.
+       The block is not built yet and stands in ``signoff/pending``.

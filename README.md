@@ -14,7 +14,8 @@ CRC-8 check register.
 |---|---|---|---|
 | aglet_tspcff_1 | true single-phase clock D flip-flop, rising edge, 11 devices | 15.01 | layout, LEF, CDL, Verilog |
 
-sky130_fd_sc_hd__dfxtp_1 takes 20.02 um2. Every other cell of the plan, and
+The area is the figure aglet_tspcff_1.area_um2 of `signoff run signoff/aglet.toml`.
+sky130_fd_sc_hd__dfxtp_1 takes 20.02 um2 in the kit's Liberty. Every other cell of the plan, and
 every view not listed above, stands in `signoff/pending` with its reason.
 
 ## Building
