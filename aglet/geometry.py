@@ -107,7 +107,6 @@ class Cell:
     rects: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     instances: list = field(default_factory=list)
-    properties: dict = field(default_factory=dict)
 
     # DRAWING
     def rect(self, layer, x0, y0, x1, y1):
@@ -168,6 +167,10 @@ class Cell:
         """Raise LayoutError on anything a writer must refuse."""
         self._no_cycle(())
         self._check_cells(set())
+        names = [c.name for c in self.children() + [self]]
+        if len(set(names)) != len(names):
+            twice = sorted({name for name in names if names.count(name) > 1})
+            raise LayoutError(f"cell {self.name}: two different cells are named {', '.join(twice)}")
 
     def _no_cycle(self, stack):
         if any(c is self for c in stack):

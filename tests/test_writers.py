@@ -115,6 +115,15 @@ def test_every_orientation_maps_like_gds(tmp_path):
         assert tuple(round(v * 1000) for v in (*low, *high)) == mine, orientation
 
 
+def test_two_cells_of_one_name_are_refused(tmp_path):
+    top = unit("top")
+    top.place(unit("child"), "x1")
+    top.place(unit("child", x=500), "x2")
+    with pytest.raises(LayoutError, match="two different cells are named child"):
+        gds.write(top, tmp_path / "top.gds")
+    assert written(tmp_path) == []
+
+
 def test_unknown_orientation_is_refused():
     top = unit("top")
     top.place(unit("child"), "x1", "R45")
