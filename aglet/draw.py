@@ -81,12 +81,14 @@ def strip(cell, kind, gates, contacts, anchor, upward):
         y0, y1 = span(width)
         if len(near) == 2 and near[0] != near[1]:
             # Step down 75 nm (poly.4) short of the narrower gate's poly
-            step = x1 - POLY_TO_DIFF if near[0] > near[1] else x0 + POLY_TO_DIFF
-            narrow = span(min(near))
-            wide = (x0, step) if near[0] > near[1] else (step, x1)
+            if near[0] > near[1]:
+                step = x1 - POLY_TO_DIFF
+                wide, narrow = (x0, step), (step, x1)
+            else:
+                step = x0 + POLY_TO_DIFF
+                wide, narrow = (step, x1), (x0, step)
             cell.rect(kind, wide[0], y0, wide[1], y1)
-            low, high = (step, x1) if near[0] > near[1] else (x0, step)
-            cell.rect(kind, low, narrow[0], high, narrow[1])
+            cell.rect(kind, narrow[0], span(min(near))[0], narrow[1], span(min(near))[1])
         else:
             cell.rect(kind, x0, y0, x1, y1)
         for x in contacts:

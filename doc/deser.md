@@ -24,7 +24,8 @@ undefined until the first word_valid.
 
 - The clock-stop limit is the least safe_us of the TSPC cells in the block, from the retention benches at 125 C. The
   locked specification asks each of them to hold for 1 us. aglet_tspcff_1 held for about 275 us with CLK low and Q at
-  0 in a scratch run of its extracted netlist (tt, 125 C), and indefinitely in its other three states.
+  0 in a scratch run of its extracted netlist (tt, 125 C). In its other three states it held for the longest stop
+  tried, 10 s. The ss corner was not run.
 - The 16-bit shift register must not shift during the 8 CRC bits, so that word loads all 16 data bits of the frame
   on the edge that also updates crc_ok and raises word_valid. The reference model must state this timing, and its
   tests must include a good frame followed by a frame with one data bit flipped.
