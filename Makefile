@@ -1,13 +1,15 @@
-# Aglet: build every cell and view, then sign off.
+# Aglet: build every cell and view, characterise, then sign off.
 
 SHELL := /bin/bash
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := aglet_tspcff_1
+CORNERS := tt_025C_1v80 ss_100C_1v60
+TYPICAL := tt_025C_1v80
 CONFIG := signoff/aglet.toml
 
-.PHONY: all views cell signoff check test update clean
+.PHONY: all views extract characterise liberty verilog cell signoff check test update clean
 
 all: signoff
 
@@ -17,28 +19,46 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-# LAYOUT, LEF AND VERILOG
+# LAYOUT AND LEF
 views: $(VENV)/ready
 	$(PY) -m aglet.build $(CELLS)
-	$(PY) -m aglet.verilog --out build/verilog $(CELLS)
 
 # One cell's layout and LEF, and nothing else
 cell: $(VENV)/ready
 	@test -n "$(CELL)" || { echo "usage: make cell CELL=name"; exit 2; }
 	$(PY) -m aglet.build $(CELL)
 
-signoff: views
+# EXTRACTION AND CHARACTERISATION
+extract: views
+	signoff extract $(CONFIG) $(CELLS)
+
+characterise: extract
+	$(PY) -m aglet.characterise --corners "$(CORNERS)" $(CELLS)
+
+# LIBERTY AND VERILOG
+liberty: characterise
+	for corner in $(CORNERS); do \
+	    $(PY) -m aglet.liberty --corner $$corner --out build/lib/aglet__$$corner.lib \
+	        $(foreach c,$(CELLS),build/characterise/$(c)/$$corner/results.json) || exit 1; \
+	done
+
+verilog: liberty
+	$(PY) -m aglet.verilog --out build/verilog --lib build/lib/aglet__$(TYPICAL).lib $(CELLS)
+
+signoff: verilog
 	signoff run $(CONFIG)
 
-test: $(VENV)/ready
+test: extract
 	$(PY) -m pytest -q tests
 
 check: test
 	$(MAKE) all
 
-# Copy the built LEF and Verilog over the committed views, after a deliberate change
-update: views
+# Copy the built LEF, Liberty and Verilog over the committed views, after a deliberate change
+update: verilog
+	mkdir -p lib
 	cp $(foreach c,$(CELLS),build/lef/$(c).lef) lef/
+	cp $(foreach c,$(CORNERS),build/lib/aglet__$(c).lib) lib/
 	cp $(foreach c,$(CELLS),build/verilog/$(c).v) verilog/
 
 clean:

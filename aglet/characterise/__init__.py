@@ -1,0 +1,1 @@
+"""Characterisation of the cells with ngspice on the netlists that `signoff extract` writes."""

@@ -1,0 +1,225 @@
+import itertools
+import shutil
+
+import pytest
+
+from aglet.characterise import cells, corners, flop, ngspice
+
+TT = corners.corner("tt_025C_1v80")
+TSPC = cells.cell("aglet_tspcff_1")
+
+
+def run_judge(tmp_path, delay_ps, captured=1, reference_ps=100.0):
+    """The deck's own judgement of one capture, on a Q that crosses VDD/2 delay_ps after the capture edge."""
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    vdd, capture, stop = 1.8, 2.0, 4.0
+    crossing = capture + delay_ps / 1000
+    start, end = (0.0, vdd) if captured else (vdd, 0.0)
+    deck = "\n".join([
+        "push-out judgement on a stand-in Q",
+        f"VQ q 0 PWL(0 {start} {crossing - 0.005}n {start} {crossing + 0.005}n {end})",
+        "RQ q 0 1k",
+        ".control",
+        f"let reference = {reference_ps}e-12",
+        "tran 1p 4n",
+        *flop.judge(vdd, captured, capture, stop),
+        flop.BEGIN_RESULTS, "print passed delay", flop.END_RESULTS, flop.END,
+        ".endc", ".end", ""])
+    found = ngspice.values(ngspice.run(tmp_path, deck))
+    assert found["delay"] == pytest.approx(delay_ps * 1e-12, abs=1e-15)
+    return found["passed"]
+
+
+# PUSH-OUT
+
+@pytest.mark.parametrize("captured", [1, 0])
+def test_push_out_of_9_9_percent_passes(tmp_path, captured):
+    assert run_judge(tmp_path, 109.9, captured) == 1
+
+
+@pytest.mark.parametrize("captured", [1, 0])
+def test_push_out_of_10_1_percent_fails(tmp_path, captured):
+    assert run_judge(tmp_path, 110.1, captured) == 0
+
+
+def test_output_that_ends_on_the_wrong_rail_fails(tmp_path):
+    # A Q that rises while a 0 was to be captured crosses in time but ends wrong
+    vdd = 1.8
+    deck = "\n".join([
+        "wrong rail", f"VQ q 0 PWL(0 0 2.045n 0 2.055n {vdd})", "RQ q 0 1k", ".control", "let reference = 100e-12",
+        "tran 1p 4n", *flop.judge(vdd, 0, 2.0, 4.0), flop.BEGIN_RESULTS, "print passed", flop.END_RESULTS, flop.END,
+        ".endc", ".end", ""])
+    assert ngspice.values(ngspice.run(tmp_path, deck))["passed"] == 0
+
+
+# READING NGSPICE OUTPUT
+
+GOOD = "begin results\nresult_a = 1.5e-10\nconverged_a = 1\nend results\nend of characterisation\n"
+
+
+def test_values_are_read_from_result_blocks_only():
+    text = "result_a = 9\n" + GOOD
+    assert ngspice.values(text) == {"result_a": 1.5e-10, "converged_a": 1.0}
+
+
+@pytest.mark.parametrize("text, words", [
+    (GOOD.replace("end of characterisation\n", ""), "before the end"),
+    (GOOD + "Error: unknown subckt: x1\n", "unknown subckt"),
+    (GOOD + "doAnalyses: TRAN:  Timestep too small; time = 1e-9\n", "Timestep too small"),
+])
+def test_broken_runs_fail(text, words):
+    with pytest.raises(ngspice.SimulationError, match=words):
+        ngspice.check(text, 0)
+
+
+def test_failed_measure_is_left_to_the_deck():
+    ngspice.check("Error: measure  crossing  when(WHEN) : out of interval\n" + GOOD, 0)
+
+
+def test_nonzero_exit_fails():
+    with pytest.raises(ngspice.SimulationError, match="exited with code 1"):
+        ngspice.check(GOOD, 1)
+
+
+@pytest.mark.parametrize("block, words", [
+    ("result_a = 1\nresult_a = 2", "twice"),
+    ("result_a = nan", "result_a = nan"),
+    ("result_a = fast", "no number"),
+    ("result_a 1", "cannot read"),
+])
+def test_garbled_values_fail(block, words):
+    with pytest.raises(ngspice.SimulationError, match=words):
+        ngspice.values(f"begin results\n{block}\nend results\n")
+
+
+def test_truncated_block_gives_nothing():
+    found = ngspice.values("begin results\nresult_a = 1\n")
+    with pytest.raises(ngspice.SimulationError, match="no value for result_a"):
+        ngspice.take(found, "result_a")
+
+
+def test_sentinel_is_a_failed_measure():
+    with pytest.raises(ngspice.SimulationError, match="found nothing"):
+        flop.measured({"cell_rise_0_0": flop.SENTINEL}, "cell_rise_0_0")
+
+
+def test_missing_models_fail(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nonexistent")
+    with pytest.raises(ngspice.SimulationError, match="no sky130A device models"):
+        ngspice.models(TT)
+
+
+# CONSTRAINT RESULTS
+
+def constraint_values(setup=0.1, pulse=None):
+    """Printed values of a constraint deck in which every search converged."""
+    found = {f"reference_{c}_{e}": 1e-10 for c in range(3) for e in ("rise", "fall")}
+    for search in flop.searches(TSPC):
+        found[f"converged_{search.name}"] = 1.0
+        found[f"turns_{search.name}"] = 12.0
+        value = (pulse or {}).get((search.kind, search.edge, search.clock), setup)
+        found[f"result_{search.name}"] = value
+    return found
+
+
+@pytest.mark.parametrize("rise, fall", [(0.2, 0.3), (0.3, 0.2)])
+def test_pulse_width_is_the_greater_of_both_captures(rise, fall):
+    pulse = {("high", "rise", 1): rise, ("high", "fall", 1): fall}
+    results = flop.constraint_results(constraint_values(pulse=pulse), TSPC)
+    assert results["min_pulse_width"]["high"][1] == 0.3
+
+
+def test_search_that_did_not_converge_fails():
+    found = constraint_values()
+    found["converged_hold_fall_2_2"] = 0.0
+    with pytest.raises(ngspice.SimulationError, match="hold_fall_2_2 did not converge"):
+        flop.constraint_results(found, TSPC)
+
+
+def test_missing_search_fails():
+    found = constraint_values()
+    del found["result_setup_rise_1_2"]
+    with pytest.raises(ngspice.SimulationError, match="no value for result_setup_rise_1_2"):
+        flop.constraint_results(found, TSPC)
+
+
+def test_reference_that_never_switched_fails():
+    found = constraint_values()
+    found["reference_2_fall"] = flop.SENTINEL
+    with pytest.raises(ngspice.SimulationError, match="reference_2_fall"):
+        flop.constraint_results(found, TSPC)
+
+
+def test_setup_table_rows_follow_the_clock_slew():
+    found = constraint_values()
+    found["result_setup_rise_2_0"] = 0.7
+    results = flop.constraint_results(found, TSPC)
+    assert results["setup"]["rise"][2][0] == 0.7 and results["setup"]["rise"][0][2] == 0.1
+
+
+def test_every_search_but_the_first_starts_from_a_neighbour():
+    for search in flop.searches(TSPC):
+        if search.after is None:
+            assert (search.clock, search.data) == (0, 0)
+        else:
+            step = (search.clock - search.after.clock, search.data - search.after.data)
+            assert step in ((1, 0), (0, 1)) and (search.kind, search.edge) == (search.after.kind, search.after.edge)
+
+
+# LEAKAGE
+
+def leakage_values(vdd=1.8):
+    found = {}
+    for number, state in enumerate(flop.states()):
+        for copy in ("free", "held"):
+            found[f"output_{copy}{number}"] = state[2] * vdd
+            found[f"leakage_{copy}{number}"] = 2e-12 if copy == "free" else 1e-12
+        for node, level in TSPC.floating(*state).items():
+            found[f"node_{node}_free{number}"] = level * vdd
+    return found
+
+
+def test_free_operating_point_is_taken_where_it_keeps_the_state():
+    entries = flop.leakage_results(leakage_values(), TT, TSPC)
+    assert [entry["value"] for entry in entries] == [pytest.approx(0.002)] * 8
+
+
+@pytest.mark.parametrize("off, copy", [(0.099, "free"), (0.101, "held")])
+def test_output_just_inside_and_outside_ten_percent(off, copy):
+    found = leakage_values()
+    found["output_free3"] = 1.8 * (1 - off)     # state !CLK&D&Q
+    value = flop.leakage_results(found, TT, TSPC)[3]["value"]
+    assert value == pytest.approx(0.002 if copy == "free" else 0.001)
+
+
+def test_floating_node_past_half_supply_takes_the_held_copy():
+    found = leakage_values()
+    found["node_qn_free1"] = 0.91     # state !CLK&!D&Q holds qn at 0
+    assert flop.leakage_results(found, TT, TSPC)[1]["value"] == pytest.approx(0.001)
+
+
+def test_energy_windows_take_out_the_running_leakage():
+    assert flop.running_leakage(leakage_values()) == pytest.approx(0.001)
+
+
+def test_lost_held_state_fails():
+    found = leakage_values()
+    found["output_held0"] = 1.0
+    with pytest.raises(ngspice.SimulationError, match="Q is 1 V"):
+        flop.leakage_results(found, TT, TSPC)
+
+
+def test_floating_nodes_of_the_tspc_flop():
+    expected = {(0, 0, 0): {"qn": 1}, (0, 1, 1): {"qn": 0}, (1, 0, 0): {"x": 1}, (1, 0, 1): {"x": 0, "y": 1},
+                (1, 1, 0): {"y": 0}, (1, 1, 1): {"y": 1}}
+    for state, nodes in expected.items():
+        assert TSPC.floating(*state) == nodes
+    assert [flop.when(*state) for state in itertools.islice(flop.states(), 2)] == ["!CLK&!D&!Q", "!CLK&!D&Q"]
+
+
+def test_unknown_cell_and_corner_are_refused():
+    with pytest.raises(KeyError, match="nokit_dff_1"):
+        cells.cell("nokit_dff_1")
+    with pytest.raises(KeyError, match="xx_000C_0v00"):
+        corners.corner("xx_000C_0v00")
