@@ -72,13 +72,19 @@ def main(argv=None):
 
     # RUN
     # The longest decks go first, so that the pool ends together
-    order = sorted(jobs, key=lambda job: job[2] != "constraint")
+    def timed(folder, deck):
+        start = time.monotonic()
+        return ngspice.run(folder, deck), time.monotonic() - start
+
+    order = sorted(jobs, key=lambda job: job[2] == "leakage")
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        futures = {(name, corner.name, kind): pool.submit(ngspice.run, folder, deck) for name, corner, kind, folder, deck in order}
+        futures = {(name, corner.name, kind): pool.submit(timed, folder, deck) for name, corner, kind, folder, deck in order}
     found, failed = {}, []
     for key, future in futures.items():
         try:
-            found[key] = ngspice.values(future.result())
+            text, seconds = future.result()
+            found[key] = ngspice.values(text)
+            print(f"{'/'.join(key)}: {seconds:.0f} s")
         except (ngspice.SimulationError, OSError) as error:
             failed.append(f"{'/'.join(key)}: {error}")
     if failed:

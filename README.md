@@ -12,7 +12,7 @@ CRC-8 check register.
 
 | cell | function | area (um2) | state |
 |---|---|---|---|
-| aglet_tspcff_1 | true single-phase clock D flip-flop, rising edge, 11 devices | 15.01 | layout, LEF, CDL, Verilog |
+| aglet_tspcff_1 | true single-phase clock D flip-flop, rising edge, 11 devices | 15.01 | layout, LEF, CDL, Liberty at tt and ss, Verilog with specify |
 
 The area is the figure aglet_tspcff_1.area_um2 of `signoff run signoff/aglet.toml`.
 sky130_fd_sc_hd__dfxtp_1 takes 20.02 um2 in the kit's Liberty. Every other cell of the plan, and
@@ -22,13 +22,16 @@ every view not listed above, stands in `signoff/pending` with its reason.
 
 A fresh machine needs two commands:
 
-    make            # build every cell and view, then signoff run signoff/aglet.toml
+    make            # build every cell and view, characterise, then signoff run signoff/aglet.toml
     make check      # unit tests, then make
 
 `make cell CELL=aglet_tspcff_1` rebuilds one cell's layout and LEF and nothing
-else. `make update` copies the built LEF and Verilog over the committed views
-after a deliberate change. `.ci/run` installs what the build uses, runs
-`make check` with an empty HOME and prints `signoff/pending`.
+else. `make liberty` extracts and characterises every cell at tt_025C_1v80 and
+ss_100C_1v60 (doc/characterisation.md), and `make verilog` times the Verilog
+models from the tt Liberty. `make update` copies the built LEF, Liberty and
+Verilog over the committed views after a deliberate change. `.ci/run` installs
+what the build uses, runs `make check` with an empty HOME and prints
+`signoff/pending`.
 
 The project needs these tools on PATH, with `PDK_ROOT` pointing at a folder that
 holds sky130A: `signoff`, Magic, Netgen, KLayout, ngspice and Icarus Verilog,
@@ -49,9 +52,10 @@ list holds a row.
 
 | path | contents |
 |---|---|
-| aglet/ | geometry core, layer table, .mag and GDS writers, template, cell generators, LEF and Verilog writers |
+| aglet/ | geometry core, layer table, .mag and GDS writers, template, cell generators, LEF, Liberty and Verilog writers |
+| aglet/characterise/ | ngspice decks and their reading, for delay, energy, constraints and leakage |
 | cells/ | hand-written CDL schematics |
-| lef/, verilog/ | committed views, equal to the rebuilt ones |
+| lef/, lib/, verilog/ | committed views, equal to the rebuilt ones |
 | benches/ | ngspice decks that signoff runs as benches |
 | signoff/ | aglet.toml, the locked aglet.limits.toml, pending |
 | tests/ | pytest; tests/cases/ holds inputs we wrote |
