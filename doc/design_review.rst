@@ -59,7 +59,13 @@ stands in ``signoff/pending``.
      - All searches of a cell and corner run in one ngspice process with a
        control loop, brackets start from the neighbouring point, and a cell
        and corner uses at most four processes.
-     - Not yet covered: the timed characterisation run.
+     - Each cell and corner takes three processes: delay, constraint and
+       leakage. The constraint deck runs all 48 searches on one copy in a
+       control loop, each from its neighbouring table point
+       (``tests/test_characterise.py``). One cell at two corners took 129 s
+       on 2 cores (``doc/characterisation.md``), which projects to 17 minutes
+       for eight cells, over the 12 planned, and stands in
+       ``signoff/pending``.
    * - R6
      - ``aglet_tspcffr_1`` had no RESET_B capacitance, clear arc, recovery or
        removal, so signoff's liberty check fails. Releasing RESET_B with CLK

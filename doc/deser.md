@@ -9,7 +9,7 @@ RTL, model and testbench must keep.
 
 | port | dir | width | meaning |
 |---|---|---|---|
-| clk | in | 1 | bit clock, rising edge. It may stay high or low for no longer than the retention interval of the library's TSPC cells. After a longer stop, rst_n must be asserted before the next frame. |
+| clk | in | 1 | bit clock, rising edge. A stop, high or low, plus the 8 periods for which the shift register's clock is gated off must fit within S, the least safe interval of the dynamic cells in the block at 125 C. The outputs mean nothing during a longer stop, and rst_n must be asserted before the first rising edge after it. |
 | rst_n | in | 1 | asynchronous reset, active low |
 | sdi | in | 1 | serial data |
 | frame | in | 1 | high with the first bit of a frame |
@@ -17,15 +17,27 @@ RTL, model and testbench must keep.
 | word_valid | out | 1 | high for one cycle after the last CRC bit |
 | crc_ok | out | 1 | the CRC of the last complete frame matched |
 
-word, crc_ok and word_valid change on the same clock edge, the one after the last CRC bit. word and crc_ok are
-undefined until the first word_valid.
+word, crc_ok and word_valid change on one clock edge, the one that takes in the last CRC bit. A frame cut short by a
+new `frame` pulse changes none of them. word and crc_ok are undefined until the first word_valid.
 
-## Rules from the second review
+## Clock stops
 
-- The clock-stop limit is the least safe_us of the TSPC cells in the block, from the retention benches at 125 C. The
-  locked specification asks each of them to hold for 1 us. aglet_tspcff_1 held for about 275 us with CLK low and Q at
-  0 in a scratch run of its extracted netlist (tt, 125 C). In its other three states it held for the longest stop
-  tried, 10 s. The ss corner was not run.
-- The 16-bit shift register must not shift during the 8 CRC bits, so that word loads all 16 data bits of the frame
-  on the edge that also updates crc_ok and raises word_valid. The reference model must state this timing, and its
-  tests must include a good frame followed by a frame with one data bit flipped.
+S is the least safe_us of the retention benches of the TSPC cells in the block, at 125 C, over the corners that
+run. The specification asks each cell to hold for at least 1 us. Only aglet_tspcff_1 is drawn so far.
+
+STOPS
+
+The ff corner leaks most and has not run, so S is stated from tt and ss only, and the ff figure stands in
+signoff/pending. A clock slower than 1 / (2 S) breaks the rule in every period.
+
+## Rules from the reviews
+
+- Two kit clock gates (sky130_fd_sc_hd__dlclkp_1) drive the shift register and the output word. The shift
+  register's gate is off only during the 8 CRC bits of a frame in progress, so that it holds the 16 data bits while
+  they are checked and is clocked while idle. The output word's gate is on only at the last CRC bit of an uncut
+  frame, so word loads all 16 data bits on the edge that also updates crc_ok and raises word_valid.
+- The two enables are decoded so that they are never 1 together, in any counter state.
+- The reference model states this timing, and its tests include a good frame followed by a frame with one data
+  bit flipped, where word must not show the bad data beside the earlier crc_ok.
+- word_valid and crc_ok are on kit reset flip-flops (sky130_fd_sc_hd__dfrtp_1), which are static, so that status
+  bits do not drift during a stop.
