@@ -89,7 +89,10 @@ stands in ``signoff/pending``.
      - medium
      - Stall cases with D changed just after the last edge, and a C dV / I
        check on the worst case.
-     - Not yet covered: the retention bench.
+     - ``benches/retention_tspcff_1.sp`` changes D just after the last edge
+       in both CLK phases, and that case is the worst: 40.31 us at tt and
+       155.37 us at ss, 125 C. ``tests/test_retention_bench.py`` compares it
+       with C dV / I at tt (35.0 us, a ratio of 1.15).
    * - R9
      - The output word, ``word_valid`` and ``crc_ok`` had no reset, so Icarus
        shows X until the first frame ends and the cycle-by-cycle comparison
@@ -157,13 +160,15 @@ block, which is not built, and was checked by reading the plan.
      - The block keeps control state on dynamic nodes, and the port table
        gives no limit on stopping clk. A 10 us stop could let the counter or
        ``crc_ok`` drift, and the block could load ``word`` with no frame sent.
-     - Does not hold at 10 us for ``aglet_tspcff_1``: a scratch run at tt,
-       125 C kept every node on its side for 10 us in all four states. The
-       limit is real, though: with CLK low and Q at 0, qn crosses VDD/2 after
-       about 275 us.
-     - ``doc/deser.md`` states the clock-stop limit and the reset after a
-       longer stop. The block and ``aglet_tspcffr_1`` are not built yet, and
-       stand in ``signoff/pending``.
+     - Holds for the plan: the limit is real, though longer than 10 us for
+       ``aglet_tspcff_1``. Its retention bench at 125 C holds 40.31 us at tt
+       and 155.37 us at ss in its worst case (CLK high, Q at 1, D changed just
+       after the edge), and 273.83 us at tt with CLK low and Q at 0.
+     - ``doc/deser.md`` states the rule of the plan's port table (a stop
+       plus the 8 gated periods within S, and rst_n before the first rising
+       edge after a longer stop) with S from that bench. The block and
+       ``aglet_tspcffr_1`` are not built yet, and stand in
+       ``signoff/pending``.
    * - 2
      - With D = Q = 0 the rising CLK edge lets stage 3 conduct while the
        precharged node is still high, so Q can pulse 0-1-0, and no capture,
@@ -182,17 +187,83 @@ block, which is not built, and was checked by reading the plan.
      - A capture at the setup limit leaves a dynamic node partly discharged,
        and a 1 us stall at 125 C could then lose the bit, while both the setup
        and the retention figures pass.
-     - Does not hold for ``aglet_tspcff_1``: after a capture at the setup
-       limit found at 125 C (tt), a 1 us stall high or low left every node at
-       least 0.46 V on its side and Q right (scratch runs).
-     - The retention bench, built with characterisation, takes cases with D's
-       last change at the Liberty setup limit, for both data values. It stands
-       in ``signoff/pending``.
+     - Does not hold for ``aglet_tspcff_1``. In its retention bench, a
+       capture at the setup limit, found in the deck at 125 C, held to the
+       bench's cap of 1000 us with CLK high and as long as D held with CLK
+       low. At 1 us its smallest node margin was 0.198 VDD at tt (y, CLK high,
+       Q at 1).
+     - ``benches/retention_tspcff_1.sp`` takes cases with D's last change at
+       the setup limit for both data values, in both CLK phases, and judges
+       Q through the whole stall. Rows ``retention_tspcff_1`` and
+       ``retention_tspcff_1_interval`` pass at tt and ss.
    * - 4
      - The 16-bit shift register has no enable while a frame is 24 bits, so
        ``word`` must load after data bit 16 and shows the next frame's data
        for eight cycles beside the previous frame's ``crc_ok``.
      - Holds for the plan, by reading its port and register tables.
      - ``doc/deser.md`` requires ``word``, ``crc_ok`` and ``word_valid`` to
-       change on one edge, with the shift register held during the CRC bits.
-       The block is not built yet and stands in ``signoff/pending``.
+       change on one edge. The plan now gates the shift register's clock off
+       during the CRC bits and the output word's on only at the last one
+       (R15 to R19 below). The block is not built yet and stands in
+       ``signoff/pending``.
+
+Review of the clock gates
+-------------------------
+
+The plan's answer to case 4, kit clock gates on the shift register and the
+output word in place of a holding multiplexer, was reviewed once more, by
+reading, and gave five findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - The shift register's gate stayed off from the end of a frame until the
+       next ``frame`` pulse, so in every idle gap its TSPC flip-flops holding
+       0 sat with CLK low, their weakest state.
+     - high
+     - The gate is off only during the CRC bits of a frame in progress, and
+       the register is clocked while idle.
+     - Not yet covered: the block's energy run with a long idle gap.
+   * - R16
+     - The hold exception from the shift register to the output word rests on
+       the two enables never being 1 together, which an off-by-one decode
+       breaks unseen by OpenSTA and Icarus.
+     - medium
+     - The enables exclude each other in every counter state, a Yosys SAT
+       run proves it, and a planted off-by-one patch must fail that proof.
+     - Not yet covered: the SAT proof and its planted patch.
+   * - R17
+     - A 1 us stop just after the first CRC bit adds to the 7.5 periods for
+       which the shift register's clock is already held low, and the interval
+       was taken at tt and ss although ff leaks most.
+     - medium
+     - A stop plus the 8 gated periods must fit within S, the least safe
+       interval at 125 C, stated from tt and ss with that caveat.
+     - ``doc/deser.md`` states the rule with S = 40.31 us from the retention
+       bench at tt and ss. The ff figure stands in ``signoff/pending``.
+   * - R18
+     - After an overlong stop the rule asked for ``rst_n`` only before the
+       next frame, so a drifted status bit could be sampled on the first edge
+       after the clock restarts.
+     - medium
+     - ``rst_n`` before the first rising edge after an overlong stop, and
+       ``word_valid`` and ``crc_ok`` on kit reset flip-flops.
+     - The port table in ``doc/deser.md``. Not yet covered: the model test of
+       a reset after a stop.
+   * - R19
+     - The retention case at the setup limit used a Liberty setup figure from
+       25 C or 100 C in a deck at 125 C, so a capture failure could read as a
+       retention fault.
+     - low
+     - The retention deck finds the limit itself at its own corner and
+       125 C by the 10% push-out rule and prints it, and judges Q through
+       the whole stall.
+     - ``benches/retention_tspcff_1.sp``: 7.81 ps for D rising at both
+       corners, 210.94 ps (tt) and 367.19 ps (ss) for D falling.

@@ -25,7 +25,15 @@ new `frame` pulse changes none of them. word and crc_ok are undefined until the 
 S is the least safe_us of the retention benches of the TSPC cells in the block, at 125 C, over the corners that
 run. The specification asks each cell to hold for at least 1 us. Only aglet_tspcff_1 is drawn so far.
 
-STOPS
+| corner (at 125 C) | safe_us of aglet_tspcff_1 | worst case |
+|---|---|---|
+| tt_025C_1v80 | 40.31 us | CLK high, Q at 1, D fell just after the last edge |
+| ss_100C_1v60 | 155.37 us | the same |
+
+The figures come from the bench retention_tspcff_1 in `signoff sim signoff/aglet.toml retention_tspcff_1 --corner
+CORNER --at temp=125` (doc/tspcff_1_retention.md). So S is 40.31 us for now, and a stop may last at most S less 8
+clock periods. With CLK low the weakest case (Q at 0) held for 273.83 us at tt. These figures are for a single
+cell. The counter's aglet_tspcffr_1 and the other dynamic cells will bring their own.
 
 The ff corner leaks most and has not run, so S is stated from tt and ss only, and the ff figure stands in
 signoff/pending. A clock slower than 1 / (2 S) breaks the rule in every period.
