@@ -211,8 +211,8 @@ Review of the clock gates
 -------------------------
 
 The plan's answer to case 4, kit clock gates on the shift register and the
-output word in place of a holding multiplexer, was reviewed once more, by
-reading, and gave five findings.
+output word in place of a holding multiplexer, is a change of architecture.
+The design review records five findings against it.
 
 .. list-table::
    :header-rows: 1
