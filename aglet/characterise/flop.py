@@ -346,14 +346,14 @@ def search_lines(search, flop, vdd):
 
 
 def reference_lines(flop, vdd, clock, captured):
-    """A capture with D settled a whole beat ahead, whose CLK to Q delay the searches of its CLK slew start from."""
+    """A capture with D settled a whole beat ahead, whose CLK to Q delay is the reference of the searches at its CLK slew."""
     search = Search("setup", "rise" if captured else "fall", clock, 0, None)
     first, capture, stop, *_ = timeline(search, flop)
     name = f"reference_{clock}_{'rise' if captured else 'fall'}"
     lines = [f"* {name.upper()}", f"let probe = {BEAT}"] + stimulus(search, flop, vdd)
     lines += [f"tran 25p {stop:.6g}n", "let reference = 1"] + judge(vdd, captured, capture, stop)[:5]
     lines += [f"let {name} = delay", f"let {name}_final = final", "destroy all"]
-    return lines, name
+    return lines
 
 
 def constraint_deck(corner, netlist, flop, header):
@@ -375,8 +375,7 @@ def constraint_deck(corner, netlist, flop, header):
 
     for clock in range(len(flop.constraint_slews)):
         for captured in (1, 0):
-            more, _ = reference_lines(flop, vdd, clock, captured)
-            lines += more
+            lines += reference_lines(flop, vdd, clock, captured)
     for search in everything:
         lines += search_lines(search, flop, vdd)
     lines += [BEGIN_RESULTS] + [f"print {name}" for name in names] + [END_RESULTS, END, "quit", ".endc", ".end"]
