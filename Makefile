@@ -9,7 +9,7 @@ CORNERS := tt_025C_1v80 ss_100C_1v60
 TYPICAL := tt_025C_1v80
 CONFIG := signoff/aglet.toml
 
-.PHONY: all views extract characterise liberty verilog cell signoff check test update clean
+.PHONY: all views roundtrip extract characterise liberty verilog cell signoff check test update clean
 
 all: signoff
 
@@ -23,10 +23,15 @@ $(VENV)/ready: requirements.txt
 views: $(VENV)/ready
 	$(PY) -m aglet.build $(CELLS)
 
-# One cell's layout and LEF, and nothing else
+# GDS read back by Magic, compared with our .mag, and Magic's full DRC on the copy
+roundtrip: views
+	$(PY) -m aglet.roundtrip $(CELLS)
+
+# One cell's layout, round trip and LEF
 cell: $(VENV)/ready
 	@test -n "$(CELL)" || { echo "usage: make cell CELL=name"; exit 2; }
 	$(PY) -m aglet.build $(CELL)
+	$(PY) -m aglet.roundtrip $(CELL)
 
 # EXTRACTION AND CHARACTERISATION
 extract: views
@@ -45,7 +50,7 @@ liberty: characterise
 verilog: liberty
 	$(PY) -m aglet.verilog --out build/verilog --lib build/lib/aglet__$(TYPICAL).lib $(CELLS)
 
-signoff: verilog
+signoff: verilog roundtrip
 	signoff run $(CONFIG)
 
 test: extract

@@ -82,3 +82,30 @@ def gds_layers(name):
     if name not in LAYERS:
         raise KeyError(f"unknown layer {name!r}")
     return LAYERS[name]
+
+
+# READ-BACK
+# Magic reads a transistor inside areaid.sc as its standard-cell type.
+STANDARD_CELL = {"scnmos": "nmos", "scpmos": "pmos", "scpmoshvt": "pmoshvt"}
+
+# A .mag file keeps no implant outline, only the diffusion type that an implant makes, so the
+# implants are compared as the diffusion, gate or tap area that each one marks.
+IMPLANT = {
+    "ndiff": [NSDM], "nmos": [NSDM], "ndiffc": [NSDM], "nsubdiff": [NSDM], "nsubdiffcont": [NSDM],
+    "pdiff": [PSDM], "pmos": [PSDM], "pdiffc": [PSDM], "psubdiff": [PSDM], "psubdiffcont": [PSDM],
+    "pmoshvt": [PSDM, HVTP],
+}
+
+# Types that Magic makes for itself on reading GDS, left out of the comparison
+INFERRED = {
+    "pwell": "Magic paints p-well around diffusion and tap outside n-well, and under p-well labels; the core draws none",
+    "checkpaint": "Magic's own marker of the area its DRC must recheck",
+}
+
+
+def compared_layers(magic_type):
+    """The GDS layers that one Magic type is compared on, implants included."""
+    plain = STANDARD_CELL.get(magic_type, magic_type)
+    if plain not in MAGIC:
+        raise KeyError(f"unknown Magic type {magic_type!r}")
+    return MAGIC[plain] + IMPLANT.get(plain, [])

@@ -12,7 +12,7 @@ CRC-8 check register.
 
 | cell | function | area (um2) | state |
 |---|---|---|---|
-| aglet_tspcff_1 | true single-phase clock D flip-flop, rising edge, 11 devices | 15.01 | layout, LEF, CDL, Liberty at tt and ss, Verilog with specify |
+| aglet_tspcff_1 | true single-phase clock D flip-flop, rising edge, 11 devices | 15.01 | layout, round trip, LEF, CDL, Liberty at tt and ss, Verilog with specify |
 
 The area is the figure aglet_tspcff_1.area_um2 of `signoff run signoff/aglet.toml`.
 sky130_fd_sc_hd__dfxtp_1 takes 20.02 um2 in the kit's Liberty. Every other cell of the plan, and
@@ -25,8 +25,11 @@ A fresh machine needs two commands:
     make            # build every cell and view, characterise, then signoff run signoff/aglet.toml
     make check      # unit tests, then make
 
-`make cell CELL=aglet_tspcff_1` rebuilds one cell's layout and LEF and nothing
-else. `make liberty` extracts and characterises every cell at tt_025C_1v80 and
+`make cell CELL=aglet_tspcff_1` rebuilds one cell's layout, round trip and LEF
+and nothing else. `make roundtrip` has Magic read every cell's GDS back as .mag,
+compares the copy with ours layer by layer and label by label, and runs Magic's
+full DRC on the copy between two stacks of the kit's tap cell (doc/roundtrip.md).
+`make liberty` extracts and characterises every cell at tt_025C_1v80 and
 ss_100C_1v60 (doc/characterisation.md), and `make verilog` times the Verilog
 models from the tt Liberty. `make update` copies the built LEF, Liberty and
 Verilog over the committed views after a deliberate change. `.ci/run` installs
@@ -52,7 +55,7 @@ list holds a row.
 
 | path | contents |
 |---|---|
-| aglet/ | geometry core, layer table, .mag and GDS writers, template, cell generators, LEF, Liberty and Verilog writers |
+| aglet/ | geometry core, layer table, .mag and GDS writers, template, cell generators, round trip, LEF, Liberty and Verilog writers |
 | aglet/characterise/ | ngspice decks and their reading, for delay, energy, constraints and leakage |
 | cells/ | hand-written CDL schematics |
 | lef/, lib/, verilog/ | committed views, equal to the rebuilt ones |
