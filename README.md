@@ -12,9 +12,12 @@ CRC-8 check register.
 
 | cell | function | area (um2) | state |
 |---|---|---|---|
-| aglet_tspcff_1 | true single-phase clock D flip-flop, rising edge, 11 devices | 15.01 | layout, round trip, LEF, CDL, Liberty at tt and ss, Verilog with specify |
+| aglet_tspcff_1 | true single-phase clock D flip-flop, rising edge, 11 devices | 15.01 | layout, round trip, LEF, CDL, Liberty at tt and ss, Verilog with specify, energy bench |
 
 The area is the figure aglet_tspcff_1.area_um2 of `signoff run signoff/aglet.toml`.
+At tt, aglet_tspcff_1 takes 14.75, 22.09 and 29.24 fJ a cycle at data activity 0, 0.5 and 1, 0.30 to
+0.32 of what sky130_fd_sc_hd__dfxtp_1 takes from its extracted netlist (doc/energy.md, from the
+energy benches of `signoff run signoff/aglet.toml --only spec` at commit e79459b).
 sky130_fd_sc_hd__dfxtp_1 takes 20.02 um2 in the kit's Liberty. Every other cell of the plan, and
 every view not listed above, stands in `signoff/pending` with its reason.
 
@@ -59,7 +62,7 @@ list holds a row.
 | aglet/characterise/ | ngspice decks and their reading, for delay, energy, constraints and leakage |
 | cells/ | hand-written CDL schematics |
 | lef/, lib/, verilog/ | committed views, equal to the rebuilt ones |
-| benches/ | ngspice decks that signoff runs as benches |
+| benches/ | ngspice decks that signoff runs as benches, and their scripts |
 | signoff/ | aglet.toml, the locked aglet.limits.toml, pending |
 | tests/ | pytest; tests/cases/ holds inputs we wrote |
 | doc/ | engineering notes and the design review table |

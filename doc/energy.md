@@ -49,7 +49,8 @@ supply differs from the corner's by more than 0.1%, or if an energy is not posit
 
 Note that signoff extracts kit cells with C only. dfxtp_1 and inv_1 have no `[[cell]]` entry, so the
 library's parasitics = "rc" does not reach them, and the bench's cells.spice holds no resistors for
-them. aglet_tspcff_1 (RC) is therefore compared with a C-only dfxtp_1. An RC extraction of dfxtp_1
+them. A `[[cell]]` entry would make dfxtp_1 one of our listed cells, which signoff then looks for
+among our layouts, so the item stands in signoff/pending. aglet_tspcff_1 (RC) is therefore compared with a C-only dfxtp_1. An RC extraction of dfxtp_1
 lowers its figures by less than 1% at tt and ss (scratch runs, see the reproduction below).
 
 ## Cross-check
