@@ -189,10 +189,12 @@ def expand(paint):
     return shapes, left_out
 
 
+LAYER_NAMES = {value: name.lower() for name, value in vars(layers).items()
+               if name.isupper() and isinstance(value, tuple) and len(value) == 2 and all(isinstance(part, int) for part in value)}
+
+
 def layer_name(layer):
-    names = {value: name for name, value in vars(layers).items() if isinstance(value, tuple) and len(value) == 2
-             and name.isupper() and all(isinstance(part, int) for part in value)}
-    return f"{names.get(layer, '?').lower()} {layer[0]}/{layer[1]}"
+    return f"{LAYER_NAMES.get(layer, '?')} {layer[0]}/{layer[1]}"
 
 
 def difference(ours, theirs):
