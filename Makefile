@@ -9,7 +9,7 @@ CORNERS := tt_025C_1v80 ss_100C_1v60
 TYPICAL := tt_025C_1v80
 CONFIG := signoff/aglet.toml
 
-.PHONY: all views roundtrip extract characterise liberty verilog cell signoff check test update clean
+.PHONY: all views roundtrip extract characterise liberty verilog cell block signoff check test update clean
 
 all: signoff
 
@@ -50,7 +50,22 @@ liberty: characterise
 verilog: liberty
 	$(PY) -m aglet.verilog --out build/verilog --lib build/lib/aglet__$(TYPICAL).lib $(CELLS)
 
-signoff: verilog roundtrip
+# THE BLOCK
+# ORFS places and routes the synthesised netlist on sky130hd with aglet_dbl rows, then OpenSTA times it at both
+# corners with the layout's parasitics and writes the SDF that the gate-level run reads.
+BLOCK := build/block
+BLOCK_WORK := $(BLOCK)/orfs
+BLOCK_RESULTS := $(BLOCK_WORK)/results/sky130hd/deser/base
+
+block: block-synth views
+	@test -d "$(FLOW_HOME)" || { echo "block: FLOW_HOME does not name the OpenROAD-flow-scripts flow folder"; exit 1; }
+	rm -rf $(BLOCK_WORK)
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/flow/config.mk \
+	    WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$$(nproc)
+	for view in odb gds v spef; do cp $(BLOCK_RESULTS)/6_final.$$view $(BLOCK)/deser.$$view || exit 1; done
+	$(PY) block/timing.py
+
+signoff: verilog roundtrip block
 	signoff run $(CONFIG)
 
 test: extract

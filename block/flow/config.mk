@@ -1,0 +1,27 @@
+# ORFS design configuration of the deserialiser on sky130hd, with aglet_dbl rows for the double-height cells
+BLOCK_FLOW := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+PROJECT := $(abspath $(BLOCK_FLOW)/../..)
+
+# DESIGN
+export DESIGN_NAME = deser
+export PLATFORM = sky130hd
+export SYNTH_NETLIST_FILES = $(PROJECT)/build/block/deser_synth.v
+export SDC_FILE = $(BLOCK_FLOW)/deser.sdc
+
+# OUR CELLS
+export ADDITIONAL_LEFS = $(PROJECT)/lef/aglet_site.lef $(PROJECT)/lef/aglet_tspcff_1.lef
+export ADDITIONAL_LIBS = $(PROJECT)/lib/aglet__tt_025C_1v80.lib
+export ADDITIONAL_GDS = $(PROJECT)/build/gds/aglet_tspcff_1.gds
+export ADDITIONAL_SITES = aglet_dbl
+
+# FLOORPLAN
+# The core's lower edge is a unithd row edge with VGND, so every aglet_dbl row has VGND at its outer edges.
+export DIE_AREA = 0 0 60.72 59.84
+export CORE_AREA = 5.52 5.44 55.20 54.40
+export TAPCELL_TCL = $(BLOCK_FLOW)/tapcell.tcl
+export PDN_TCL = $(BLOCK_FLOW)/pdn.tcl
+export POST_PDN_TCL = $(BLOCK_FLOW)/pdn_post.tcl
+
+# PLACE AND ROUTE
+export PLACE_DENSITY = 0.60
+export OR_SEED = 1

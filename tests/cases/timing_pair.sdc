@@ -1,0 +1,5 @@
+create_clock -name clk -period 2.0 [get_ports clk]
+set_input_transition 0.01 [get_ports {clk d}]
+set_input_delay 0.5 -clock clk [get_ports d]
+set_output_delay 0.5 -clock clk [get_ports q]
+set_load 0.0 [all_outputs]
