@@ -63,6 +63,8 @@ block: block-synth views
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/flow/config.mk \
 	    WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$$(nproc)
 	for view in odb gds v spef; do cp $(BLOCK_RESULTS)/6_final.$$view $(BLOCK)/deser.$$view || exit 1; done
+	AGLET_ODB=$(BLOCK)/deser.odb openroad -no_init -exit block/flow/check_grid.tcl > $(BLOCK)/check_grid.log 2>&1 \
+	    || { tail $(BLOCK)/check_grid.log; exit 1; }
 	$(PY) block/timing.py
 
 signoff: verilog roundtrip block
