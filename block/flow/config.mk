@@ -25,3 +25,7 @@ export POST_PDN_TCL = $(BLOCK_FLOW)/pdn_post.tcl
 # PLACE AND ROUTE
 export PLACE_DENSITY = 0.60
 export OR_SEED = 1
+
+# The outputs drive the next block directly. Port buffers would add 21 cells (about 218 um2) that switch with
+# every word, for no timing need at this period.
+export DONT_BUFFER_PORTS = 1
