@@ -10,6 +10,7 @@ TYPICAL := tt_025C_1v80
 CONFIG := signoff/aglet.toml
 
 .PHONY: all views roundtrip extract characterise liberty verilog cell signoff check test update clean
+.PHONY: block-synth block-rtl
 
 all: signoff
 
@@ -52,6 +53,16 @@ verilog: liberty
 
 signoff: verilog roundtrip
 	signoff run $(CONFIG)
+
+# THE BLOCK
+# Netlist for the flow, with our cells, the kit's clock gates and every instance name kept
+block-synth:
+	mkdir -p build/block
+	TMPDIR=/tmp yosys -q -l build/block/synth.log -c block/synth.tcl
+
+# The RTL against the reference model on a fixed seed
+block-rtl:
+	$(PYTHON) block/run_rtl.py --out build/block/rtl
 
 test: extract
 	$(PY) -m pytest -q tests
