@@ -10,7 +10,7 @@ TYPICAL := tt_025C_1v80
 CONFIG := signoff/aglet.toml
 
 .PHONY: all views roundtrip extract characterise liberty verilog cell signoff check test update clean
-.PHONY: block-synth block-rtl
+.PHONY: block-synth block-rtl enable-proof
 
 all: signoff
 
@@ -63,6 +63,10 @@ block-synth:
 # The RTL against the reference model on a fixed seed
 block-rtl:
 	$(PYTHON) block/run_rtl.py --out build/block/rtl
+
+# SAT proof on the mapped netlist that the two clock gates are never enabled together
+enable-proof: block-synth
+	$(PYTHON) block/enable_proof.py build/block/deser_synth.v
 
 test: extract
 	$(PY) -m pytest -q tests

@@ -1,0 +1,17 @@
+// Stand-in DUT for the testbench's own test: word is X in its upper byte and Z in its lower byte.
+
+module deser (
+    input  wire        clk,
+    input  wire        rst_n,
+    input  wire        sdi,
+    input  wire        frame,
+    output wire [15:0] word,
+    output wire        word_valid,
+    output wire        crc_ok
+);
+
+    assign word = {8'bx, 8'bz};
+    assign word_valid = 1'b0;
+    assign crc_ok = 1'b0;
+
+endmodule

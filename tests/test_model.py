@@ -1,0 +1,200 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "block"))
+
+import model  # noqa: E402
+
+GOOD = 0x0103
+GOOD_CRC = 0x1C
+
+
+def frame_rows(bits):
+    return [(1, int(index == 0), bit) for index, bit in enumerate(bits)]
+
+
+def idle(length):
+    return [(1, 0, 0)] * length
+
+
+def reset(length):
+    return [(0, 0, 0)] * length
+
+
+def frame_cycles(rows):
+    return [cycle for cycle, (rst_n, frame, _) in enumerate(rows) if rst_n and frame]
+
+
+# CRC
+
+def test_crc_worked_by_hand():
+    # Data 0x0103 is x^8 + x + 1; times x^8 it is x^16 + x^9 + x^8, reduced with x^8 = x^2 + x + 1:
+    #   x^16 = (x^2 + x + 1)^2 = x^4 + x^2 + 1
+    #   x^9  = x (x^2 + x + 1) = x^3 + x^2 + x
+    #   x^8  =                       x^2 + x + 1
+    #   sum  = x^4 + x^3 + x^2 = 0001 1100 = 0x1C
+    # so the frame, MSB first, is 0000 0001 0000 0011 0001 1100.
+    bits = model.frame_bits(GOOD)
+    assert "".join(map(str, bits)) == "0000000100000011" + "00011100"
+    assert model.crc8(bits[:16]) == GOOD_CRC
+    assert model.crc8(bits) == 0  # a whole good frame leaves the register at zero, as the RTL uses
+
+
+def test_crc_check_value():
+    # The standard check value of this CRC-8 (no reflection, no final inversion) over ASCII "123456789"
+    bits = [bit for byte in b"123456789" for bit in model.to_bits(byte, 8)]
+    assert model.crc8(bits) == 0xF4
+
+
+# EXPECTED OUTPUTS
+
+def test_good_frame_sets_word_on_its_last_bit():
+    rows = reset(2) + idle(3) + frame_rows(model.frame_bits(GOOD)) + idle(3)
+    outputs = model.expect(rows)
+    last = 2 + 3 + 23
+    assert outputs[last] == (1, 1, GOOD)
+    assert outputs[last + 1] == (0, 1, GOOD)
+    assert all(output == (0, None, None) for output in outputs[:last])
+
+
+def test_flipped_data_bit_never_shows_beside_the_earlier_crc_ok():
+    good = model.frame_bits(GOOD)
+    bad = list(good)
+    bad[5] ^= 1
+    rows = reset(2) + frame_rows(good) + frame_rows(bad) + idle(4)
+    outputs = model.expect(rows)
+    first, second = 2 + 23, 2 + 24 + 23
+    bad_word = GOOD ^ (1 << 10)
+    assert outputs[first] == (1, 1, GOOD)
+    for cycle in range(first + 1, second):
+        assert outputs[cycle] == (0, 1, GOOD), cycle
+    assert outputs[second] == (1, 0, bad_word)
+    for word_valid, crc_ok, word in outputs:
+        assert not (crc_ok == 1 and word == bad_word)
+
+
+@pytest.mark.parametrize("length", [1, 15, 16, 22, 23])
+def test_cut_frame_changes_nothing(length):
+    rows = reset(2) + frame_rows(model.frame_bits(GOOD)) + frame_rows(model.frame_bits(0xBEEF)[:length])
+    rows += frame_rows(model.frame_bits(0x1234)) + idle(2)
+    outputs = model.expect(rows)
+    first = 2 + 23
+    second = first + length + 24
+    for cycle in range(first + 1, second):
+        assert outputs[cycle] == (0, 1, GOOD), cycle
+    assert outputs[second] == (1, 1, 0x1234)
+
+
+def test_frame_on_last_crc_bit_cuts_the_frame():
+    rows = reset(2) + frame_rows(model.frame_bits(0xBEEF)[:23]) + frame_rows(model.frame_bits(GOOD)) + idle(2)
+    outputs = model.expect(rows)
+    assert [cycle for cycle, output in enumerate(outputs) if output[0] == 1] == [2 + 23 + 23]
+
+
+def test_reset_in_mid_frame():
+    bits = model.frame_bits(GOOD)
+    rows = reset(2) + frame_rows(bits) + frame_rows(bits[:10]) + reset(2) + frame_rows(bits[10:]) + idle(2)
+    rows += frame_rows(bits) + idle(2)
+    outputs = model.expect(rows)
+    first = 2 + 23
+    reset_at = first + 1 + 10
+    assert outputs[first] == (1, 1, GOOD)
+    assert outputs[reset_at - 2] == (0, 1, GOOD)
+    # The reset row is applied before the outputs of the row ahead of it are sampled
+    assert outputs[reset_at - 1] == (0, None, None)
+    assert outputs[reset_at] == outputs[reset_at + 1] == (0, None, None)
+    # The rest of the cut frame is not a frame, and nothing is defined until the next one ends
+    later = [cycle for cycle, output in enumerate(outputs) if output[0] == 1]
+    assert later == [first, len(rows) - 3]
+    assert all(output == (0, None, None) for output in outputs[reset_at:len(rows) - 3])
+
+
+def test_outputs_undefined_before_the_first_reset():
+    rows = idle(2) + frame_rows(model.frame_bits(GOOD)) + reset(1) + idle(1)
+    outputs = model.expect(rows)
+    assert outputs[:2 + 23] == [(None, None, None)] * 25
+    assert outputs[-1] == (0, None, None)
+
+
+# STREAM
+
+def test_stream_contents():
+    rows = model.stream(9).rows
+    outputs = model.expect(rows)
+    counts = model.count(rows, outputs)
+    assert counts["frames"] >= 200
+
+    starts = frame_cycles(rows)
+    spacings = [later - earlier for earlier, later in zip(starts, starts[1:])
+                if all(rst_n for rst_n, _, _ in rows[earlier:later])]
+    assert any(spacing < 16 for spacing in spacings)                # cut in the data bits
+    assert any(16 < spacing < 23 for spacing in spacings)           # cut in the CRC bits
+    assert 23 in spacings                                           # frame on the last CRC bit
+    assert 24 in spacings                                           # back to back
+
+    ends = [cycle for cycle, output in enumerate(outputs) if output[0] == 1]
+    gaps = [min(start for start in starts if start > end) - end - 1 for end in ends if end < starts[-1]]
+    assert any(gap > 8 for gap in gaps)
+    assert any(1 <= gap <= 8 for gap in gaps)
+
+    assert {crc_ok for word_valid, crc_ok, _ in outputs if word_valid == 1} == {0, 1}
+
+    mid_frame_resets = 0
+    for start in starts:
+        for rst_n, frame, _ in rows[start + 1:start + 24]:
+            if frame:
+                break
+            if not rst_n:
+                mid_frame_resets += 1
+                break
+    assert mid_frame_resets >= 5
+
+
+def test_same_seed_same_stream():
+    assert model.stream(9).rows == model.stream(9).rows
+    assert model.stream(9).rows != model.stream(10).rows
+
+
+# VECTOR FILE
+
+def test_vector_file_round_trip(tmp_path):
+    rows = model.stream(3, frames=20).rows
+    path = tmp_path / "vectors.txt"
+    counts = model.write_vectors(path, rows, 3, 20)
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("# generated by block/model.py --seed 3")
+    read_counts, read_rows = model.read_vectors(path)
+    assert read_counts == counts
+    assert [inputs for inputs, _ in read_rows] == rows
+
+
+def test_missing_vector_file_fails(tmp_path):
+    with pytest.raises(model.VectorError, match="no such vector file"):
+        model.read_vectors(tmp_path / "none.txt")
+
+
+@pytest.mark.parametrize("damage", ["letter", "short_word", "long_word", "x_input", "header", "count"])
+def test_garbled_vector_file_fails_at_its_line(tmp_path, damage):
+    path = tmp_path / "vectors.txt"
+    model.write_vectors(path, model.stream(3, frames=20).rows, 3, 20)
+    lines = path.read_text().splitlines()
+    row = 3 + 40
+    if damage == "letter":
+        lines[row] = lines[row][:-1] + "q"
+    elif damage == "short_word":
+        lines[row] = lines[row][:-1]
+    elif damage == "long_word":
+        lines[row] = lines[row] + "0"
+    elif damage == "x_input":
+        lines[row] = "x" + lines[row][1:]
+    elif damage == "header":
+        lines[0] = "# written by hand"
+    else:
+        lines.pop()
+    path.write_text("\n".join(lines) + "\n")
+    expected = {"header": ":1:", "count": "rows against"}.get(damage, f":{row + 1}:")
+    with pytest.raises(model.VectorError, match=expected):
+        model.read_vectors(path)
