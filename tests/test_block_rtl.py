@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -10,16 +11,17 @@ import model  # noqa: E402
 import run_rtl  # noqa: E402
 
 
-def flip_expected_word_bit(path):
-    """Flips one expected word bit in the first row where word is defined; returns that cycle."""
+def flip_expected_bit(path, column):
+    """Flips one expected bit (a column of the row text) in the first row where it is defined; returns the cycle."""
     lines = path.read_text().splitlines()
+    column %= len(lines[-1])
     for number in range(3, len(lines)):
-        if "x" not in lines[number][-16:]:
-            bit = "1" if lines[number][-1] == "0" else "0"
-            lines[number] = lines[number][:-1] + bit
+        if lines[number][column] in "01" and "x" not in lines[number]:
+            bit = "1" if lines[number][column] == "0" else "0"
+            lines[number] = lines[number][:column] + bit + lines[number][column + 1:]
             path.write_text("\n".join(lines) + "\n")
             return number - 3
-    raise AssertionError("no row with a defined word")
+    raise AssertionError("no row with that bit defined")
 
 
 def test_rtl_run_agrees_with_the_model(tmp_path):
@@ -43,14 +45,16 @@ def test_good_frame_then_flipped_data_bit(tmp_path):
     assert summary == {"cycles": len(rows), "frames": 2, "words": 2, "mismatches": 0}
 
 
-def test_flipped_expected_bit_is_a_mismatch(tmp_path):
+@pytest.mark.parametrize("column, signal", [(-1, "word"), (12, "crc_ok"), (6, "shift_enable"),
+                                            (8, "word_enable")])
+def test_flipped_expected_bit_is_a_mismatch(tmp_path, column, signal):
     path = tmp_path / "vectors.txt"
     model.write_vectors(path, model.stream(5, frames=20).rows, 5, 20)
-    cycle = flip_expected_word_bit(path)
+    cycle = flip_expected_bit(path, column)
     with pytest.raises(run_rtl.RunError, match="1 mismatches"):
         run_rtl.run(tmp_path, vectors=path)
     log = (tmp_path / "sim.log").read_text()
-    assert f"deser_tb: cycle {cycle}:" in log
+    assert re.search(rf"^deser_tb: cycle {cycle}: .*{signal}", log, re.M)
     assert run_rtl.main(["--out", str(tmp_path / "again"), "--vectors", str(path)]) == 1
 
 
@@ -114,9 +118,8 @@ def test_runner_rejects_a_garbled_vector_file(tmp_path):
 ])
 def test_x_or_z_where_defined_is_a_mismatch(tmp_path, expected, mismatches):
     path = tmp_path / "vectors.txt"
-    rows = [f"1 0 0 0 0 {expected}"] * 4
-    path.write_text("# stand-in DUT\n# cycles 4 frames 0 words 0\n# rst_n frame sdi word_valid crc_ok word[15:0]\n"
-                    + "\n".join(rows) + "\n")
+    rows = [f"1 0 0 x x 0 0 {expected}"] * 4
+    path.write_text("# stand-in DUT\n# cycles 4 frames 0 words 0\n#\n" + "\n".join(rows) + "\n")
     program = run_rtl.compile_bench(tmp_path, [ROOT / "tests" / "cases" / "deser_undriven_word.v"])
     output = run_rtl.simulate(tmp_path, program, path)
     assert f"deser_tb: cycles 4 frames 0 words 0 mismatches {mismatches}" in output

@@ -119,6 +119,45 @@ def test_outputs_undefined_before_the_first_reset():
     assert outputs[-1] == (0, None, None)
 
 
+# CLOCK-GATE ENABLES
+
+def test_enables_of_one_frame():
+    rows = reset(2) + idle(3) + frame_rows(model.frame_bits(GOOD)) + idle(3)
+    enables, _ = model.trace(rows)
+    expected = [(1, 0)] * (2 + 3 + 16) + [(0, 0)] * 7 + [(0, 1)] + [(1, 0)] * 3
+    assert enables == expected
+
+
+def test_enables_of_a_frame_cut_on_its_last_crc_bit():
+    rows = reset(1) + frame_rows(model.frame_bits(GOOD)[:23]) + frame_rows(model.frame_bits(GOOD))
+    enables, _ = model.trace(rows)
+    assert enables[1 + 22] == (0, 0)
+    assert enables[1 + 23] == (1, 0)  # frame high where the last CRC bit would be
+    assert enables[1 + 23 + 23] == (0, 1)
+
+
+def test_enables_under_reset_and_before_it():
+    rows = idle(2) + reset(2) + frame_rows(model.frame_bits(GOOD)[:20]) + reset(1) + idle(1)
+    enables, _ = model.trace(rows)
+    assert enables[:2] == [(None, None)] * 2
+    assert enables[2:4] == [(1, 0)] * 2
+    assert enables[4 + 19] == (0, 0)
+    assert enables[4 + 20] == (1, 0)
+
+
+def test_stream_enables_never_both_and_shift_gated_only_in_crc_bits():
+    rows = model.stream(9).rows
+    enables, _ = model.trace(rows)
+    assert (1, 1) not in enables
+    gated = sum(1 for shift, _ in enables if shift == 0)
+    assert 0 < gated < len(rows) / 2
+    for cycle, (shift, _) in enumerate(enables):
+        if shift == 0:
+            assert rows[cycle][0] == 1 and rows[cycle][1] == 0
+            start = max(index for index in frame_cycles(rows[:cycle + 1]))
+            assert 16 <= cycle - start <= 23
+
+
 # STREAM
 
 def test_stream_contents():

@@ -9,7 +9,7 @@
 module deser_tb;
 
     localparam MAX_CYCLES = 1 << 20;
-    localparam ROW_CHARS = 27;             // 5 single bits, 16 word bits, 5 spaces and the newline
+    localparam ROW_CHARS = 31;             // 7 single bits, 7 spaces, 16 word bits and the newline
 
     reg clk = 1'b0;
     reg rst_n = 1'b0;
@@ -33,7 +33,8 @@ module deser_tb;
 `endif
 
     // VECTORS
-    reg [2:0]  inputs [0:MAX_CYCLES - 1];  // rst_n, frame, sdi
+    reg [2:0]  inputs [0:MAX_CYCLES - 1];   // rst_n, frame, sdi
+    reg [1:0]  enables [0:MAX_CYCLES - 1];  // shift_enable, word_enable; x where undefined
     reg [17:0] expected [0:MAX_CYCLES - 1]; // word_valid, crc_ok, word; x where undefined
     integer cycles = 0;
 
@@ -41,6 +42,7 @@ module deser_tb;
     reg [8 * 256 - 1:0] line;
     integer file, chars, fields, number;
     reg [2:0] row_inputs;
+    reg [1:0] row_enables;
     reg row_valid, row_crc_ok;
     reg [15:0] row_word;
 
@@ -60,13 +62,14 @@ module deser_tb;
                     if (!$feof(file))
                         $fatal(1, "deser_tb: %0s line %0d: read error", path, number);
                 end else if (line[8 * chars - 1 -: 8] != "#") begin
-                    fields = $sscanf(line, "%b %b %b %b %b %b", row_inputs[2], row_inputs[1], row_inputs[0],
-                                     row_valid, row_crc_ok, row_word);
-                    if (fields != 6 || chars != ROW_CHARS || ^row_inputs === 1'bx)
+                    fields = $sscanf(line, "%b %b %b %b %b %b %b %b", row_inputs[2], row_inputs[1], row_inputs[0],
+                                     row_enables[1], row_enables[0], row_valid, row_crc_ok, row_word);
+                    if (fields != 8 || chars != ROW_CHARS || ^row_inputs === 1'bx)
                         $fatal(1, "deser_tb: %0s line %0d: garbled row", path, number);
                     if (cycles == MAX_CYCLES)
                         $fatal(1, "deser_tb: %0s holds more than %0d rows", path, MAX_CYCLES);
                     inputs[cycles] = row_inputs;
+                    enables[cycles] = row_enables;
                     expected[cycles] = {row_valid, row_crc_ok, row_word};
                     cycles = cycles + 1;
                 end
@@ -91,6 +94,20 @@ module deser_tb;
                     differs = 1'b1;
         end
     endfunction
+
+    // The GATE pins are read through the clock gate instances, which the netlist keeps by name.
+    task check_gates(input integer cycle);
+        reg [1:0] got;
+        begin
+            got = {dut.shift_gate.GATE, dut.word_gate.GATE};
+            if (differs({16'bx, enables[cycle]}, {16'b0, got})) begin
+                mismatches = mismatches + 1;
+                if (mismatches <= 10)
+                    $display("deser_tb: cycle %0d: shift_enable word_enable %b %b, expected %b %b",
+                             cycle, got[1], got[0], enables[cycle][1], enables[cycle][0]);
+            end
+        end
+    endtask
 
     task check(input integer cycle);
         reg [17:0] got;
@@ -117,8 +134,8 @@ module deser_tb;
     endtask
 
     // STIMULUS
-    // Row c is applied input_ns after edge c - 1 and sampled by edge c. The outputs after edge c are compared
-    // sample_ns before edge c + 1.
+    // Row c is applied input_ns after edge c - 1, and its enables are compared sample_ns before edge c. The
+    // outputs after edge c are compared sample_ns before edge c + 1.
     real period_ns, input_ns, sample_ns;
     integer cycle;
 
@@ -141,7 +158,11 @@ module deser_tb;
         #(input_ns) apply(0);
         for (cycle = 0; cycle < cycles; cycle = cycle + 1) begin
             #(period_ns / 2 - input_ns) clk = 1'b0;
-            #(period_ns / 2 - sample_ns) if (cycle > 0) check(cycle - 1);
+            #(period_ns / 2 - sample_ns) begin
+                check_gates(cycle);
+                if (cycle > 0)
+                    check(cycle - 1);
+            end
             #(sample_ns) clk = 1'b1;
             #(input_ns) if (cycle + 1 < cycles) apply(cycle + 1);
         end

@@ -10,6 +10,9 @@ module deser (
     output wire        crc_ok
 );
 
+    sky130_fd_sc_hd__dlclkp_1 shift_gate (.CLK(clk), .GATE(1'b1), .GCLK());
+    sky130_fd_sc_hd__dlclkp_1 word_gate (.CLK(clk), .GATE(1'b0), .GCLK());
+
     assign word = {8'bx, 8'bz};
     assign word_valid = 1'b0;
     assign crc_ok = 1'b0;
