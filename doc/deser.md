@@ -2,8 +2,8 @@
 
 The block that the library is built for takes one serial bit per clock. A frame is 24 bits: 16 data bits, MSB
 first, then 8 CRC bits. The CRC is CRC-8 with polynomial x^8 + x^2 + x + 1 and initial value 0, computed over the 16
-data bits and compared with the 8 received CRC bits. The block is not built yet. This note holds the rules that its
-RTL, model and testbench must keep.
+data bits and compared with the 8 received CRC bits. This note holds the rules of the block, its RTL and the checks
+that run on it. Placement, routing and timing are described with the flow.
 
 ## Ports
 
@@ -19,6 +19,115 @@ RTL, model and testbench must keep.
 
 word, crc_ok and word_valid change on one clock edge, the one that takes in the last CRC bit. A frame cut short by a
 new `frame` pulse changes none of them. word and crc_ok are undefined until the first word_valid.
+
+## RTL
+
+block/deser.v instantiates every register and both clock gates by name, and Yosys maps the remaining logic to
+sky130_fd_sc_hd. A 5-bit counter holds the index of the bit that the next rising edge takes in, and 0 while idle.
+An edge with `frame` high loads it with 1, it counts up to 23, and the edge that takes in the last CRC bit returns
+it to 0. Counts 24 to 31 cannot be reached, and the next edge takes them to 0, or to 1 with `frame`.
+
+The clock gates latch GATE while clk is low, so each enable is decoded from the counter and `frame` for the edge to
+come.
+
+| clock gate | GATE | on at |
+|---|---|---|
+| shift_gate | `frame` or not (16 <= count <= 23) | every edge except the CRC bits of a frame in progress, idle included |
+| word_gate | count = 23 and not `frame` | the last CRC bit of an uncut frame |
+
+Count 23 lies inside the CRC window, so the two enables are never 1 together in any of the 32 counter states, with
+`frame` at either level. The shift register therefore holds the 16 data bits while the 8 CRC bits arrive, and the
+output word takes them on the edge that also updates crc_ok and raises word_valid.
+
+The CRC register runs over all 24 bits of a frame, and a frame whose CRC bits match leaves it at zero. crc_ok takes
+that test on the last bit. This is the same comparison as a CRC of the 16 data bits set against the 8 received bits,
+because the CRC starts from 0 and has no final inversion. The first bit of a frame loads the register from zero, so
+it needs no reset. It holds its value while idle.
+
+### Registers
+
+| register | bits | instances | cell now | cell later |
+|---|---|---|---|---|
+| shift register | 16 | shift_0 to shift_15, on shift_gate | aglet_tspcff_1 | aglet_tspcff_1 and aglet_tspcff_2 |
+| output word | 16 | word_0 to word_15, on word_gate | sky130_fd_sc_hd__dfxtp_1 | aglet_plat4_1 (bits 15:4), aglet_plat2_1 (bits 3:2), aglet_plat_1 (bits 1 and 0) |
+| bit counter | 5 | count_0 to count_4 | sky130_fd_sc_hd__dfrtp_1 | aglet_tspcffr_1 |
+| CRC | 8 | crc_0 to crc_7 | sky130_fd_sc_hd__dfxtp_1 | aglet_spffe_1, with DE holding the register while idle |
+| word_valid, crc_ok | 2 | word_valid_flop, crc_ok_flop | sky130_fd_sc_hd__dfrtp_1 | the same |
+
+The two clock gates are sky130_fd_sc_hd__dlclkp_1 now and later. Each later cell replaces its stand-in by a change
+of cell name, except the pulsed latches, which take four, two or one bits per instance.
+
+### Synthesis
+
+block/synth.tcl reads our Liberty and the kit's tt Liberty as cell libraries, synthesises the RTL flat and maps the
+logic with abc to sky130_fd_sc_hd. The kit's probe, low-power (lpflow), spare-cell and delay cells are kept out.
+Constants are tied with sky130_fd_sc_hd__conb_1. The script stops if any register was inferred rather than
+instantiated, or if a clock gate instance or one of the 16 aglet_tspcff_1 is missing. The netlist,
+build/block/deser_synth.v, has no power pins and no attributes. It is the flow's input.
+
+## Checks
+
+### Reference model and testbench
+
+block/model.py draws a seeded stream and gives the enables and outputs expected in every cycle. The stream holds
+good frames, frames with a flipped data or CRC bit, back-to-back frames, idle gaps of 1 to 8 periods and of 9 to 32,
+frames cut by a new `frame` in the data bits and in the CRC bits, `frame` on the last CRC bit, and resets of 1 to 3
+cycles in mid-frame. It begins with a reset. Before the first reset every value is undefined, and after any reset
+word and crc_ok are undefined until the next word_valid.
+
+The vector file has three comment lines, the first naming the generator and its arguments and the second giving the
+counts of cycles, frames and words. Then each line is one cycle i:
+
+| columns | signals | meaning |
+|---|---|---|
+| 1 to 3 | rst_n, frame, sdi | the inputs that rising edge i samples |
+| 4, 5 | shift_enable, word_enable | GATE of shift_gate and word_gate, as latched for edge i |
+| 6 to 8 | word_valid, crc_ok, word (16 bits, MSB first) | the outputs after edge i |
+
+An `x` marks a value that the model leaves undefined, and that cycle's value is not compared. The testbench
+(block/tb/deser_tb.v) applies the inputs of cycle i 1 ns after edge i - 1. It compares the enables of cycle i, read
+at the GATE pins of the two clock gates, 1 ns before edge i, and the outputs of cycle i 1 ns before edge i + 1. A
+difference, or an X or Z where the model gives a value, counts as a mismatch. Because rst_n is asynchronous, a reset
+in cycle i + 1 already shows in the outputs compared for cycle i, and the model marks them so. The clock period is
+10 ns unless `+period_ns=` or the define PERIOD_NS sets it. `+input_ns=` and `+sample_ns=` move the two points within
+their half periods. The testbench ends with one line:
+
+    deser_tb: cycles 5646 frames 220 words 184 mismatches 0
+
+block/run_rtl.py writes the vectors from seed 9 with at least 200 frames, compiles with Icarus (the kit's
+primitives.v and sky130_fd_sc_hd.v with FUNCTIONAL and UNIT_DELAY=#1, and verilog/aglet_tspcff_1.v), runs vvp and
+fails unless it reads exactly one summary line with no mismatches and the model's counts. Any line of the
+simulation output that reports an error or a fatal also fails the run.
+
+With `--netlist`, the same testbench runs a netlist of module deser, compiled with the define GATE_LEVEL. With
+`--sdf` it also uses the kit's timed models and calls $sdf_annotate on the instance `dut`. OpenSTA writes every
+delay as (min::max) with no typical value, and Icarus reads the typical one unless told otherwise, so the run
+compiles with -Tmax. Icarus parses timing checks but does not evaluate them.
+
+### Enable proof
+
+block/enable_proof.tcl proves on the mapped netlist that the GATE pins of shift_gate and word_gate are never 1
+together. The kit cells' functions come from the kit's tt Liberty, read with read_liberty without -lib, and
+aglet_tspcff_1's from ours. The kit Liberty gives dlclkp_1 no GCLK function, so the clock gates come in as modules
+with pins only, which is all the proof needs of them. The design is flattened, every flip-flop is removed and its
+output becomes a free input, and `sat -set word_gate.GATE 1 -prove shift_gate.GATE 0` runs with every input and
+every register output free. block/enable_proof.py reads the Yosys log and prints one line. It fails when a model
+is found (and names the count and `frame` of it), when Yosys stops (a missing or retyped clock gate, a missing GATE
+net, a garbled netlist), when the log holds no single SAT result, and when there is no log.
+
+tests/faults/enable_off_by_one.patch moves the CRC window of the shift register's enable down by one count. The
+proof then fails with `enable proof: FAIL, both clock gates are enabled at count 23 with frame 0`, and the RTL run
+shows mismatches from its first frame. signoff/aglet.toml lists the patch as a [[fault]].
+
+### Running
+
+    make block-synth     # build/block/deser_synth.v, with synth.log and synth_stat.txt beside it
+    make block-rtl       # the RTL against the model, in build/block/rtl/
+    make enable-proof    # synthesis, then the proof; log in build/block/enable_proof.log
+    python3 block/run_rtl.py --netlist NETLIST.v --sdf BLOCK.sdf --out build/block/gate
+
+tests/test_model.py, tests/test_block_rtl.py and tests/test_enable_proof.py test the model, the testbench and
+runner, and the proof.
 
 ## Clock stops
 
