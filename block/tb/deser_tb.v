@@ -1,4 +1,4 @@
-// Testbench of the deserialiser: drives the model's vector file and compares the outputs in every cycle.
+// Testbench of the deserialiser: drives the model's vector file and compares the enables and outputs in every cycle.
 
 `timescale 1ns / 1ps
 
