@@ -9,7 +9,8 @@ CORNERS := tt_025C_1v80 ss_100C_1v60
 TYPICAL := tt_025C_1v80
 CONFIG := signoff/aglet.toml
 
-.PHONY: all views roundtrip extract characterise liberty verilog cell block signoff check test update clean
+.PHONY: all views roundtrip extract characterise liberty verilog cell signoff check test update clean
+.PHONY: block-synth block-rtl enable-proof block
 
 all: signoff
 
@@ -51,13 +52,26 @@ verilog: liberty
 	$(PY) -m aglet.verilog --out build/verilog --lib build/lib/aglet__$(TYPICAL).lib $(CELLS)
 
 # THE BLOCK
+# Netlist for the flow, with our cells, the kit's clock gates and every instance name kept
+block-synth:
+	mkdir -p build/block
+	TMPDIR=/tmp yosys -q -l build/block/synth.log -c block/synth.tcl
+
+# The RTL against the reference model on a fixed seed
+block-rtl:
+	$(PYTHON) block/run_rtl.py --out build/block/rtl
+
+# SAT proof on the mapped netlist that the two clock gates are never enabled together
+enable-proof: block-synth
+	$(PYTHON) block/enable_proof.py build/block/deser_synth.v
+
 # ORFS places and routes the synthesised netlist on sky130hd with aglet_dbl rows, then OpenSTA times it at both
-# corners with the layout's parasitics and writes the SDF that the gate-level run reads.
+# corners with the layout's parasitics and writes the SDF that the gate-level runs read.
 BLOCK := build/block
 BLOCK_WORK := $(BLOCK)/orfs
 BLOCK_RESULTS := $(BLOCK_WORK)/results/sky130hd/deser/base
 
-block: block-synth views
+block: block-rtl enable-proof views
 	@test -d "$(FLOW_HOME)" || { echo "block: FLOW_HOME does not name the OpenROAD-flow-scripts flow folder"; exit 1; }
 	rm -rf $(BLOCK_WORK)
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/flow/config.mk \
@@ -66,7 +80,12 @@ block: block-synth views
 	AGLET_ODB=$(BLOCK)/deser.odb openroad -no_init -exit block/flow/check_grid.tcl > $(BLOCK)/check_grid.log 2>&1 \
 	    || { tail $(BLOCK)/check_grid.log; exit 1; }
 	$(PY) block/timing.py
+	for corner in $(CORNERS); do \
+	    $(PY) block/run_rtl.py --out $(BLOCK)/gate/$$corner --netlist $(BLOCK)/deser.v \
+	        --sdf $(BLOCK)/timing/$$corner/deser.sdf || exit 1; \
+	done
 
+# SIGN-OFF
 signoff: verilog roundtrip block
 	signoff run $(CONFIG)
 

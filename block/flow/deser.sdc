@@ -13,4 +13,4 @@ set_load 0.010 [all_outputs]
 # shift register never changes on the edge that loads the word. The enable proof (make enable-proof) shows the
 # two enables are never 1 together. OpenSTA cannot see that, and would report the race between the shift
 # register's clock-to-Q and the pulsed latches' transparency as a hold miss.
-set_false_path -hold -from [get_cells shift_bit*] -to [get_cells word_bit*]
+set_false_path -hold -from [get_cells -regexp {shift_[0-9]+}] -to [get_cells -regexp {word_[0-9]+}]
