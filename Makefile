@@ -79,6 +79,7 @@ block: block-rtl enable-proof views
 	for view in odb gds v spef; do cp $(BLOCK_RESULTS)/6_final.$$view $(BLOCK)/deser.$$view || exit 1; done
 	AGLET_ODB=$(BLOCK)/deser.odb openroad -no_init -exit block/flow/check_grid.tcl > $(BLOCK)/check_grid.log 2>&1 \
 	    || { tail $(BLOCK)/check_grid.log; exit 1; }
+	grep -E "^(cells|core) " $(BLOCK)/check_grid.log
 	$(PY) block/timing.py
 	for corner in $(CORNERS); do \
 	    $(PY) block/run_rtl.py --out $(BLOCK)/gate/$$corner --netlist $(BLOCK)/deser.v \

@@ -56,8 +56,8 @@ def trace(stream):
     Row i holds the inputs that rising edge i samples. Its enables are (shift_enable, word_enable) as latched for
     edge i. Its outputs are (word_valid, crc_ok, word) as seen just before edge i + 1. None marks an undefined value.
     The testbench applies row i + 1 before it samples the outputs of row i, so a reset asserted in row i + 1 already
-    shows in them. Until the first reset every value is undefined, and after any reset word and crc_ok are undefined
-    until the next word_valid.
+    shows in them. Until the first reset every value is undefined. A reset clears word_valid and crc_ok, which sit on
+    reset flip-flops, and leaves word as it was, undefined until the first word_valid.
     """
     enables, outputs = [], []
     known = False
@@ -66,7 +66,7 @@ def trace(stream):
     for rst_n, frame, sdi in stream:
         if not rst_n:
             known, received = True, None
-            word_valid, crc_ok, word = 0, None, None
+            word_valid, crc_ok = 0, 0
         if not known:
             enables.append((None, None))
         else:
@@ -90,7 +90,7 @@ def trace(stream):
 
     for cycle in range(len(stream) - 1):
         if not stream[cycle + 1][0]:
-            outputs[cycle] = (0, None, None)
+            outputs[cycle] = (0, 0, outputs[cycle][2])
     return enables, outputs
 
 

@@ -57,7 +57,7 @@ def test_good_frame_sets_word_on_its_last_bit():
     last = 2 + 3 + 23
     assert outputs[last] == (1, 1, GOOD)
     assert outputs[last + 1] == (0, 1, GOOD)
-    assert all(output == (0, None, None) for output in outputs[:last])
+    assert all(output == (0, 0, None) for output in outputs[:last])
 
 
 def test_flipped_data_bit_never_shows_beside_the_earlier_crc_ok():
@@ -103,20 +103,22 @@ def test_reset_in_mid_frame():
     reset_at = first + 1 + 10
     assert outputs[first] == (1, 1, GOOD)
     assert outputs[reset_at - 2] == (0, 1, GOOD)
-    # The reset row is applied before the outputs of the row ahead of it are sampled
-    assert outputs[reset_at - 1] == (0, None, None)
-    assert outputs[reset_at] == outputs[reset_at + 1] == (0, None, None)
-    # The rest of the cut frame is not a frame, and nothing is defined until the next one ends
+    # The reset row is applied before the outputs of the row ahead of it are sampled. It clears crc_ok and leaves
+    # word as the last frame set it.
+    assert outputs[reset_at - 1] == (0, 0, GOOD)
+    assert outputs[reset_at] == outputs[reset_at + 1] == (0, 0, GOOD)
+    # The rest of the cut frame is not a frame, so nothing changes until the next one ends
     later = [cycle for cycle, output in enumerate(outputs) if output[0] == 1]
     assert later == [first, len(rows) - 3]
-    assert all(output == (0, None, None) for output in outputs[reset_at:len(rows) - 3])
+    assert all(output == (0, 0, GOOD) for output in outputs[reset_at:len(rows) - 3])
 
 
 def test_outputs_undefined_before_the_first_reset():
     rows = idle(2) + frame_rows(model.frame_bits(GOOD)) + reset(1) + idle(1)
     outputs = model.expect(rows)
     assert outputs[:2 + 23] == [(None, None, None)] * 25
-    assert outputs[-1] == (0, None, None)
+    # The frame before the first reset loads nothing that the model can name, so word stays undefined
+    assert outputs[-1] == (0, 0, None)
 
 
 # CLOCK-GATE ENABLES
@@ -237,3 +239,16 @@ def test_garbled_vector_file_fails_at_its_line(tmp_path, damage):
     expected = {"header": ":1:", "count": "rows against"}.get(damage, f":{row + 1}:")
     with pytest.raises(model.VectorError, match=expected):
         model.read_vectors(path)
+
+
+def test_reset_after_a_stop_in_the_crc_bits():
+    # A clock stop takes no rows. The stop here falls after CRC bit 2, where the shift register's clock is gated
+    # off, and rst_n is asserted before the first edge after it (design review R18).
+    bits = model.frame_bits(GOOD)
+    rows = reset(2) + frame_rows(bits) + frame_rows(bits[:16 + 3]) + reset(1) + frame_rows(bits) + idle(1)
+    enables, outputs = model.trace(rows)
+    stop = 2 + 24 + 16 + 3
+    assert enables[stop - 1] == (0, 0)
+    assert enables[stop] == enables[stop + 1] == (1, 0)
+    assert outputs[stop - 1] == outputs[stop] == (0, 0, GOOD)
+    assert outputs[stop + 1 + 23] == (1, 1, GOOD)

@@ -135,14 +135,16 @@ module deser_tb;
 
     // STIMULUS
     // Row c is applied input_ns after edge c - 1, and its enables are compared sample_ns before edge c. The
-    // outputs after edge c are compared sample_ns before edge c + 1.
+    // outputs after edge c are compared sample_ns before edge c + 1. Both default to the input and output delays
+    // of block/flow/deser.sdc, because the routed block's clock tree delays its flip-flops' edges by up to
+    // 1.3 ns at ss, and an input that changed sooner would be taken by the edge before.
     real period_ns, input_ns, sample_ns;
     integer cycle;
 
     initial begin
         period_ns = `PERIOD_NS;
-        input_ns = 1.0;
-        sample_ns = 1.0;
+        input_ns = 2.0;
+        sample_ns = 2.0;
         if ($value$plusargs("period_ns=%f", period_ns)) ;
         if ($value$plusargs("input_ns=%f", input_ns)) ;
         if ($value$plusargs("sample_ns=%f", sample_ns)) ;

@@ -85,8 +85,8 @@ counts of cycles, frames and words. Then each line is one cycle i:
 | 6 to 8 | word_valid, crc_ok, word (16 bits, MSB first) | the outputs after edge i |
 
 An `x` marks a value that the model leaves undefined, and that cycle's value is not compared. The testbench
-(block/tb/deser_tb.v) applies the inputs of cycle i 1 ns after edge i - 1. It compares the enables of cycle i, read
-at the GATE pins of the two clock gates, 1 ns before edge i, and the outputs of cycle i 1 ns before edge i + 1. A
+(block/tb/deser_tb.v) applies the inputs of cycle i 2 ns after edge i - 1. It compares the enables of cycle i, read
+at the GATE pins of the two clock gates, 2 ns before edge i, and the outputs of cycle i 2 ns before edge i + 1. A
 difference, or an X or Z where the model gives a value, counts as a mismatch. Because rst_n is asynchronous, a reset
 in cycle i + 1 already shows in the outputs compared for cycle i, and the model marks them so. The clock period is
 10 ns unless `+period_ns=` or the define PERIOD_NS sets it. `+input_ns=` and `+sample_ns=` move the two points within
