@@ -22,8 +22,13 @@ stands in ``signoff/pending``.
      - high
      - The block's own ``pdn.tcl`` draws the met1 rails from the unithd rows
        only.
-     - Not yet covered: the routed block comes later
-       (``check_power_grid`` and signoff's LVS of the block).
+     - ``block/flow/pdn.tcl`` sets the aglet_dbl rows aside while the
+       flow's pdngen draws the followpins, and ``block/flow/pdn_post.tcl``
+       restores them and runs ``check_power_grid``, which ``make block``
+       runs again on the routed database. signoff's routed check passes
+       LVS of the block (``signoff run signoff/aglet.toml``). A probe with
+       the platform's own pdn.tcl on this floorplan put VDD on met1 at
+       y = 10.88 um, a unithd VSS edge.
    * - R2
      - Comparing Magic types in the round trip fails a correct cell, because
        Magic keeps one type per point and splits metal1 around each viali.
@@ -33,7 +38,8 @@ stands in ``signoff/pending``.
        ``aglet/layers.py``. via1 is 0.26 um in .mag and makes a centred
        0.15 um cut in GDS.
      - The via1 half: ``tests/test_writers.py::test_via1_makes_a_centred_cut``.
-       The comparison half is not yet covered (round-trip tests).
+       The comparison half: ``tests/test_roundtrip.py``, where a metal1 rail
+       over its viali passes and a 5 nm move of one poly rectangle fails.
    * - R3
      - Dropping one inverter from an odd delay chain turns the pulse into a
        near-level of nanoseconds, which a pulse row with only a floor of 1.25
@@ -101,7 +107,11 @@ stands in ``signoff/pending``.
      - ``word_valid`` and ``crc_ok`` on reset flip-flops, ``word`` and
        ``crc_ok`` undefined in the model until the first ``word_valid``, and
        any later X is a mismatch.
-     - Not yet covered: the block's Icarus comparison.
+     - ``block/run_rtl.py`` compares every cycle of seed 9 (5646 cycles,
+       220 frames) with ``block/model.py``, on the RTL and on the routed
+       netlist with the SDF of each corner, and counts an X or Z where the
+       model gives a value as a mismatch (``make block``).
+       ``tests/test_block_rtl.py`` covers the runner.
    * - R10
      - Datasheets read signoff's spec table but were built before the run,
        which empties its folder first.
@@ -115,14 +125,16 @@ stands in ``signoff/pending``.
      - medium
      - Add ``dfxtp_1`` extracted by ``signoff extract`` and base every claim
        on that column.
-     - Not yet covered: the energy bench's extracted rows.
+     - The bench ``energy_dfxtp_1`` prints the shipped and the extracted
+       figures, and ``doc/energy.md`` compares ``aglet_tspcff_1`` with the
+       extracted ones.
    * - R12
      - ``aglet_plat_1`` drives four gates from CLK and switches five internal
        nodes a cycle, about 34 fJ against 21 fJ for ``dfxtp_1``.
      - medium
      - The cell table says four gates, the datasheet states the loss, and the
        least-energy claim rests on the shared cells.
-     - Not yet covered: the energy bench.
+     - Not yet covered: ``aglet_plat_1`` is not drawn.
    * - R13
      - The shift register's clock-to-Q (about 70 ps) is shorter than the
        pulsed latches' transparency (to about 130 ps), so the word paths miss
@@ -130,14 +142,20 @@ stands in ``signoff/pending``.
      - medium
      - The word loads through a mux2, and hold buffers are counted in the
        hold bench and the block's energy.
-     - Not yet covered: OpenSTA hold slack and ``make block-energy``.
+     - Replaced by R16: the clock gates keep the shift register still on
+       the edge that loads the word. The output word is still on
+       ``sky130_fd_sc_hd__dfxtp_1`` stand-ins, and the block's least hold
+       slack, on the shift register's own chain, is 0.056 ns at tt
+       (``block/timing.py``). ``make block-energy`` is not built.
    * - R14
      - Magic's DRC of the re-read copy can read zero in the default fast
        style, or when counted before ``drc catchup``.
      - low
      - Set ``drc(full)``, count after ``drc catchup`` with the cell loaded,
        and fail on a wrong style or an empty cell.
-     - Not yet covered: the round trip's seeded li1 spacing of 0.16 um.
+     - ``tests/test_roundtrip.py``: li1 spaced 0.16 um gives a DRC count
+       above zero, 0.17 um gives zero, and ``drc(fast)``, an unknown style,
+       an unread count and an empty cell fail.
 
 Second review
 -------------
@@ -166,8 +184,9 @@ block, which is not built, and was checked by reading the plan.
        after the edge), and 273.83 us at tt with CLK low and Q at 0.
      - ``doc/deser.md`` states the rule of the plan's port table (a stop
        plus the 8 gated periods within S, and rst_n before the first rising
-       edge after a longer stop) with S from that bench. The block and
-       ``aglet_tspcffr_1`` are not built yet, and stand in
+       edge after a longer stop) with S from that bench. The counter still
+       runs on ``sky130_fd_sc_hd__dfrtp_1`` stand-ins, because
+       ``aglet_tspcffr_1`` is not drawn, and that cell stands in
        ``signoff/pending``.
    * - 2
      - With D = Q = 0 the rising CLK edge lets stage 3 conduct while the
@@ -204,8 +223,9 @@ block, which is not built, and was checked by reading the plan.
      - ``doc/deser.md`` requires ``word``, ``crc_ok`` and ``word_valid`` to
        change on one edge. The plan now gates the shift register's clock off
        during the CRC bits and the output word's on only at the last one
-       (R15 to R19 below). The block is not built yet and stands in
-       ``signoff/pending``.
+       (R15 to R19 below). The model's test of a good frame followed by one
+       with a flipped data bit, and the RTL and gate-level runs, check it
+       (``doc/deser.md``).
 
 Review of the clock gates
 -------------------------
@@ -230,7 +250,11 @@ The design review records five findings against it.
      - high
      - The gate is off only during the CRC bits of a frame in progress, and
        the register is clocked while idle.
-     - Not yet covered: the block's energy run with a long idle gap.
+     - The fix: ``block/deser.v`` gates the shift register off only for
+       counts 16 to 23 without ``frame``. The RTL and gate-level runs
+       compare both GATE pins with the model in every cycle, idle gaps of
+       9 to 32 periods included. The energy run with a long idle gap is
+       not covered: ``make block-energy`` stands in ``signoff/pending``.
    * - R16
      - The hold exception from the shift register to the output word rests on
        the two enables never being 1 together, which an off-by-one decode
@@ -238,7 +262,13 @@ The design review records five findings against it.
      - medium
      - The enables exclude each other in every counter state, a Yosys SAT
        run proves it, and a planted off-by-one patch must fail that proof.
-     - Not yet covered: the SAT proof and its planted patch.
+     - ``make enable-proof`` (``block/enable_proof.tcl``) proves on the
+       mapped netlist that the two GATE pins are never 1 together. The
+       planted ``tests/faults/enable_off_by_one.patch`` makes it fail at
+       count 23 with ``frame`` 0, as the ``[[fault]]`` entry
+       ``enable_off_by_one`` of ``signoff/aglet.toml`` requires, and
+       ``tests/test_enable_proof.py`` applies it to a copy. The SDC's
+       hold exception (``block/flow/deser.sdc``) names the proof.
    * - R17
      - A 1 us stop just after the first CRC bit adds to the 7.5 periods for
        which the shift register's clock is already held low, and the interval
@@ -255,8 +285,11 @@ The design review records five findings against it.
      - medium
      - ``rst_n`` before the first rising edge after an overlong stop, and
        ``word_valid`` and ``crc_ok`` on kit reset flip-flops.
-     - The port table in ``doc/deser.md``. Not yet covered: the model test of
-       a reset after a stop.
+     - The port table in ``doc/deser.md``, and
+       ``tests/test_model.py::test_reset_after_a_stop_in_the_crc_bits``:
+       a reset after a stop in the CRC bits clears ``word_valid`` and
+       ``crc_ok``, turns the shift register's gate back on and lets the
+       next frame through.
    * - R19
      - The retention case at the setup limit used a Liberty setup figure from
        25 C or 100 C in a deck at 125 C, so a capture failure could read as a

@@ -35,13 +35,19 @@ full DRC on the copy between two stacks of the kit's tap cell (doc/roundtrip.md)
 `make liberty` extracts and characterises every cell at tt_025C_1v80 and
 ss_100C_1v60 (doc/characterisation.md), and `make verilog` times the Verilog
 models from the tt Liberty. `make update` copies the built LEF, Liberty and
-Verilog over the committed views after a deliberate change. `.ci/run` installs
+Verilog over the committed views after a deliberate change. `make block` builds the
+deserialiser: the RTL run and the enable proof, then OpenROAD-flow-scripts on
+aglet_dbl rows, `check_power_grid`, OpenSTA at both corners with the layout's
+parasitics, and the routed netlist with its SDF against the reference model
+(doc/deser.md). `make` runs it before `signoff run`, which checks the routed
+block's DRC and LVS. `.ci/run` installs
 what the build uses, runs `make check` with an empty HOME and prints
 `signoff/pending`.
 
 The project needs these tools on PATH, with `PDK_ROOT` pointing at a folder that
-holds sky130A: `signoff`, Magic, Netgen, KLayout, ngspice and Icarus Verilog,
-and Python 3.11 with `venv`. The Python packages are pinned in
+holds sky130A: `signoff`, Magic, Netgen, KLayout, ngspice, Icarus Verilog,
+Yosys, OpenROAD and OpenSTA (`sta`), with `FLOW_HOME` pointing at the flow
+folder of OpenROAD-flow-scripts, and Python 3.11 with `venv`. The Python packages are pinned in
 `requirements.txt` and installed into `.venv` by `make`.
 
 ## Sign-off
@@ -63,6 +69,7 @@ list holds a row.
 | cells/ | hand-written CDL schematics |
 | lef/, lib/, verilog/ | committed views, equal to the rebuilt ones |
 | benches/ | ngspice decks that signoff runs as benches, and their scripts |
+| block/ | the deserialiser: RTL, synthesis script, reference model, testbench, enable proof, and in block/flow/ its ORFS configuration, taps, power grid, SDC and OpenSTA script |
 | signoff/ | aglet.toml, the locked aglet.limits.toml, pending |
 | tests/ | pytest; tests/cases/ holds inputs we wrote |
 | doc/ | engineering notes and the design review table |

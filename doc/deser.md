@@ -2,8 +2,8 @@
 
 The block that the library is built for takes one serial bit per clock. A frame is 24 bits: 16 data bits, MSB
 first, then 8 CRC bits. The CRC is CRC-8 with polynomial x^8 + x^2 + x + 1 and initial value 0, computed over the 16
-data bits and compared with the 8 received CRC bits. This note holds the rules of the block, its RTL and the checks
-that run on it. Placement, routing and timing are described with the flow.
+data bits and compared with the 8 received CRC bits. This note holds the rules of the block, its RTL, the checks
+that run on it, and its placement, routing and timing.
 
 ## Ports
 
@@ -18,7 +18,13 @@ that run on it. Placement, routing and timing are described with the flow.
 | crc_ok | out | 1 | the CRC of the last complete frame matched |
 
 word, crc_ok and word_valid change on one clock edge, the one that takes in the last CRC bit. A frame cut short by a
-new `frame` pulse changes none of them. word and crc_ok are undefined until the first word_valid.
+new `frame` pulse changes none of them. word and crc_ok are undefined until the first word_valid. A reset clears
+word_valid and crc_ok and leaves word as it was.
+
+The block is timed with its inputs changing 2 ns after the rising edge of clk at its port and its outputs read 2 ns
+before the next one (the SDC's input and output delays, used for setup and hold alike). The clock tree delays the
+flip-flops' edges by up to 1.25 ns at ss, so an input that changes within that time after the edge at the port is
+taken by the edge before. The gate-level run at ss showed exactly that with inputs applied 1 ns after the edge.
 
 ## RTL
 
@@ -72,8 +78,8 @@ build/block/deser_synth.v, has no power pins and no attributes. It is the flow's
 block/model.py draws a seeded stream and gives the enables and outputs expected in every cycle. The stream holds
 good frames, frames with a flipped data or CRC bit, back-to-back frames, idle gaps of 1 to 8 periods and of 9 to 32,
 frames cut by a new `frame` in the data bits and in the CRC bits, `frame` on the last CRC bit, and resets of 1 to 3
-cycles in mid-frame. It begins with a reset. Before the first reset every value is undefined, and after any reset
-word and crc_ok are undefined until the next word_valid.
+cycles in mid-frame. It begins with a reset. Before the first reset every value is undefined. A reset sets
+word_valid and crc_ok to 0 and keeps word, which is undefined until the first word_valid.
 
 The vector file has three comment lines, the first naming the generator and its arguments and the second giving the
 counts of cycles, frames and words. Then each line is one cycle i:
@@ -128,6 +134,72 @@ shows mismatches from its first frame. signoff/aglet.toml lists the patch as a [
 
 tests/test_model.py, tests/test_block_rtl.py and tests/test_enable_proof.py test the model, the testbench and
 runner, and the proof.
+
+## Placement and routing
+
+`make block` runs block-rtl and enable-proof, then OpenROAD-flow-scripts on the sky130hd platform from
+build/block/deser_synth.v (SYNTH_NETLIST_FILES, so the flow does not synthesise again), with the design configuration
+block/flow/config.mk. Our cells come from the committed lef/ and lib/ views and from build/gds/.
+
+| item | setting |
+|---|---|
+| floorplan | die 60.72 by 59.84 um, core from (5.52, 5.44) to (55.20, 54.40) um: 18 unithd rows and 9 aglet_dbl rows over them |
+| rows | `initialize_floorplan -additional_sites aglet_dbl` (ADDITIONAL_SITES). The aglet_dbl rows start at the core's lower edge, so each has VGND at both outer edges and VPWR in the middle, as the unithd rows under it |
+| taps | block/flow/tapcell.tcl sets the aglet_dbl rows aside and runs `tapcell -distance 14` on the unithd rows, which places sky130_fd_sc_hd__tapvpwrvgnd_1 in a checkerboard. Each n-well, shared by a pair of unithd rows, gets a tap every 13.8 um |
+| power grid | block/flow/pdn.tcl sets the aglet_dbl rows aside before the flow's pdngen, so the met1 followpins come from the unithd rows alone (design review R1), and block/flow/pdn_post.tcl puts them back and runs `check_power_grid` on VDD and VSS. Stripes are met4 and met5, as the platform draws them |
+| ports | not buffered (DONT_BUFFER_PORTS), because port buffers would add 21 cells that switch with every word |
+| seed | OR_SEED = 1 |
+
+After the flow, block/flow/check_grid.tcl runs `check_power_grid` again on the routed database, with every cell
+placed, and prints the block's size. The routed database and GDS are build/block/deser.odb and deser.gds, the
+[routed] entry of signoff/aglet.toml, so signoff runs Magic's and KLayout's DRC and LVS on them and checks that
+aglet_tspcff_1 is used as now drawn.
+
+block/flow/deser.sdc sets a clock period of 10 ns with 0.1 ns uncertainty, input and output delays of 2 ns, a
+sky130_fd_sc_hd__buf_4 driving each input and 10 fF on each output. It declares hold from the shift register to the
+output word false. The output word's gate is on only at the last CRC bit, where the shift register's gate is off,
+so the shift register never changes on an edge that loads the word. OpenSTA cannot see that, and once the pulsed
+latches replace the word's flip-flops it would report their transparency against the shift register's clock-to-Q
+as a hold miss. The enable proof is what makes the exception safe. Setup on those paths is timed as usual.
+
+## Timing and the gate-level run
+
+block/timing.py runs OpenSTA (block/flow/sta.tcl) on the routed netlist at tt_025C_1v80 and ss_100C_1v60, with the
+kit's Liberty and ours for that corner, the SPEF that the flow's OpenRCX writes from the layout (the platform's one
+set of rules serves both corners), and the SDC above with propagated clocks. It reports the worst setup and hold
+slack, the setup slack at the GATE pin of each clock gate (OpenSTA's clock-gating check), writes an SDF per corner,
+and fails on a negative slack, a clock period other than 10 ns, a missing figure or SDF, or any error or
+unresolved-object warning from OpenSTA. tests/test_block_timing.py checks the script on a two-flip-flop case
+against a hand calculation from the kit's Liberty tables (within 1%).
+
+block/run_rtl.py then runs the routed netlist with each corner's SDF against the model, on the same stream as the
+RTL run (seed 9, 220 frames).
+
+## Results
+
+From `make block` in the CI run named in the issue's closing note (the flow is seeded, so a rerun on the same
+sources gives the same figures).
+
+| figure | value |
+|---|---|
+| cells (taps and fill excluded) | 115, of which 16 aglet_tspcff_1, 24 sky130_fd_sc_hd__dfxtp_1, 7 sky130_fd_sc_hd__dfrtp_1, 2 sky130_fd_sc_hd__dlclkp_1, 17 clock-tree cells and 49 logic cells |
+| area of those cells | 1382.58 um2 |
+| taps | 30 (37.54 um2) |
+| core | 49.68 by 48.96 um (2432.3 um2), 58% filled by the cells and taps |
+| clock period | 10 ns |
+
+| corner | setup slack (ns) | hold slack (ns) | shift_gate enable setup slack (ns) | word_gate enable setup slack (ns) |
+|---|---|---|---|---|
+| tt_025C_1v80 | 6.865 | 0.056 | 7.547 | 7.125 |
+| ss_100C_1v60 | 5.872 | 0.161 | 7.031 | 6.104 |
+
+The least hold slack at both corners is on the shift register's own chain, where one aglet_tspcff_1 drives the next
+with no logic between. The gate-level runs at tt and ss agree with the model in all 5646 cycles (220 frames, 184
+words).
+
+The clock tree has 17 cells (13 clkbuf_4 in the four trees, two clkbuf_4 that delay the ungated clock to match the
+gated ones, and two load cells), and they switch every period. Their share of the block's energy is for `make block-energy`, which is not
+built yet.
 
 ## Clock stops
 
