@@ -80,6 +80,7 @@ block: block-rtl enable-proof views
 	AGLET_ODB=$(BLOCK)/deser.odb openroad -no_init -exit block/flow/check_grid.tcl > $(BLOCK)/check_grid.log 2>&1 \
 	    || { tail $(BLOCK)/check_grid.log; exit 1; }
 	grep -E "^(cells|core) " $(BLOCK)/check_grid.log
+	$(PY) block/enable_proof.py $(BLOCK)/deser.v --log $(BLOCK)/enable_proof_routed.log
 	$(PY) block/timing.py
 	for corner in $(CORNERS); do \
 	    $(PY) block/run_rtl.py --out $(BLOCK)/gate/$$corner --netlist $(BLOCK)/deser.v \

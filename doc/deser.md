@@ -151,7 +151,8 @@ block/flow/config.mk. Our cells come from the committed lef/ and lib/ views and 
 | seed | OR_SEED = 1 |
 
 After the flow, block/flow/check_grid.tcl runs `check_power_grid` again on the routed database, with every cell
-placed, and prints the block's size. The routed database and GDS are build/block/deser.odb and deser.gds, the
+placed, and prints the block's size. The enable proof then runs once more, on the routed netlist, whose clock trees
+and resized cells the flow added after the proof on the synthesised one. The routed database and GDS are build/block/deser.odb and deser.gds, the
 [routed] entry of signoff/aglet.toml, so signoff runs Magic's and KLayout's DRC and LVS on them and checks that
 aglet_tspcff_1 is used as now drawn.
 
