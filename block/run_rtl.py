@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "block"))
 import model  # noqa: E402
 
 SEED = 9
-FRAMES = 200
+FRAMES = 240  # frame pulses; seed 9 then gives 219 complete frames
 TESTBENCH = ROOT / "block" / "tb" / "deser_tb.v"
 RTL = [ROOT / "block" / "deser.v"]
 OWN_CELLS = [ROOT / "verilog" / "aglet_tspcff_1.v"]

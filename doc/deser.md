@@ -98,12 +98,12 @@ in cycle i + 1 already shows in the outputs compared for cycle i, and the model 
 10 ns unless `+period_ns=` or the define PERIOD_NS sets it. `+input_ns=` and `+sample_ns=` move the two points within
 their half periods. The testbench ends with one line:
 
-    deser_tb: cycles 5646 frames 220 words 184 mismatches 0
+    deser_tb: cycles 6623 frames 261 words 219 mismatches 0
 
-block/run_rtl.py writes the vectors from seed 9 with at least 200 frames, compiles with Icarus (the kit's
-primitives.v and sky130_fd_sc_hd.v with FUNCTIONAL and UNIT_DELAY=#1, and verilog/aglet_tspcff_1.v), runs vvp and
-fails unless it reads exactly one summary line with no mismatches and the model's counts. Any line of the
-simulation output that reports an error or a fatal also fails the run.
+block/run_rtl.py writes the vectors from seed 9 with at least 240 frame pulses (219 complete frames), compiles with
+Icarus (the kit's primitives.v and sky130_fd_sc_hd.v with FUNCTIONAL and UNIT_DELAY=#1, and
+verilog/aglet_tspcff_1.v), runs vvp and fails unless it reads exactly one summary line with no mismatches and the
+model's counts. Any line of the simulation output that reports an error or a fatal also fails the run.
 
 With `--netlist`, the same testbench runs a netlist of module deser, compiled with the define GATE_LEVEL. With
 `--sdf` it also uses the kit's timed models and calls $sdf_annotate on the instance `dut`. OpenSTA writes every
@@ -174,7 +174,7 @@ unresolved-object warning from OpenSTA. tests/test_block_timing.py checks the sc
 against a hand calculation from the kit's Liberty tables (within 1%).
 
 block/run_rtl.py then runs the routed netlist with each corner's SDF against the model, on the same stream as the
-RTL run (seed 9, 220 frames).
+RTL run (seed 9, 261 frame pulses, 219 of them complete frames).
 
 ## Results
 
@@ -195,8 +195,8 @@ sources gives the same figures).
 | ss_100C_1v60 | 5.872 | 0.161 | 7.031 | 6.104 |
 
 The least hold slack at both corners is on the shift register's own chain, where one aglet_tspcff_1 drives the next
-with no logic between. The gate-level runs at tt and ss agree with the model in all 5646 cycles (220 frames, 184
-words).
+with no logic between. The gate-level runs at tt and ss agree with the model in all 6623 cycles (261 frame pulses,
+219 complete frames).
 
 The clock tree has 17 cells (13 clkbuf_4 in the four trees, two clkbuf_4 that delay the ungated clock to match the
 gated ones, and two load cells), and they switch every period. Their share of the block's energy is for `make block-energy`, which is not
