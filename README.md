@@ -21,6 +21,18 @@ energy benches of `signoff run signoff/aglet.toml --only spec` at commit e79459b
 sky130_fd_sc_hd__dfxtp_1 takes 20.02 um2 in the kit's Liberty. Every other cell of the plan, and
 every view not listed above, stands in `signoff/pending` with its reason.
 
+## The deserialiser
+
+block/ holds the block the library is built for: a 16-bit serial deserialiser
+with a CRC-8 check register, whose shift register is 16 aglet_tspcff_1 on a kit
+clock gate. Kit flip-flops stand in for the cells not drawn yet. It is placed and
+routed on aglet_dbl rows by OpenROAD-flow-scripts and passes signoff's routed
+check (DRC and LVS of the block). In `bash .ci/run` at commit 87c380a it has 115
+cells of 1382.58 um2 (taps and fill aside) in a core of 49.68 by 48.96 um, and at
+a clock period of 10 ns its worst setup and hold slack are 6.865 and 0.056 ns at
+tt_025C_1v80 and 5.872 and 0.161 ns at ss_100C_1v60. doc/deser.md has its ports,
+registers, flow and results.
+
 ## Building
 
 A fresh machine needs two commands:
