@@ -178,8 +178,8 @@ RTL run (seed 9, 261 frame pulses, 219 of them complete frames).
 
 ## Results
 
-From `make block` in the CI run named in the issue's closing note (the flow is seeded, so a rerun on the same
-sources gives the same figures).
+From `make block` in `bash .ci/run` on a clean clone at commit 87c380a, on 2 cores. The flow is seeded, and a
+rerun on the same sources gave the same figures.
 
 | figure | value |
 |---|---|
