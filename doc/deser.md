@@ -189,6 +189,9 @@ rerun on the same sources gave the same figures.
 | core | 49.68 by 48.96 um (2432.3 um2), 58% filled by the cells and taps |
 | clock period | 10 ns |
 
+block/flow/check_grid.tcl sums the LEF sizes of the placed cells. The flow's own report of the same run gives
+1420 um2 and 58% for the cells with the taps (1382.58 + 37.54 = 1420.12 um2).
+
 | corner | setup slack (ns) | hold slack (ns) | shift_gate enable setup slack (ns) | word_gate enable setup slack (ns) |
 |---|---|---|---|---|
 | tt_025C_1v80 | 6.865 | 0.056 | 7.547 | 7.125 |
