@@ -26,8 +26,9 @@ stands in ``signoff/pending``.
        flow's pdngen draws the followpins, and ``block/flow/pdn_post.tcl``
        restores them and runs ``check_power_grid``, which ``make block``
        runs again on the routed database. signoff's routed check passes
-       LVS of the block (``signoff run signoff/aglet.toml``). A probe with
-       the platform's own pdn.tcl on this floorplan put VDD on met1 at
+       LVS of the block (``signoff run signoff/aglet.toml``). A probe run
+       of the flow with the platform's own pdn.tcl, on a floorplan of this
+       block with aglet_dbl rows from y = 5.44 um, put VDD on met1 at
        y = 10.88 um, a unithd VSS edge.
    * - R2
      - Comparing Magic types in the round trip fails a correct cell, because
