@@ -14,7 +14,8 @@ SCRIPT = ROOT / "block" / "flow" / "sta.tcl"
 KIT_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 SLACKS = ("setup_slack", "hold_slack", "shift_gate_setup_slack", "word_gate_setup_slack")
-FIGURES = (*SLACKS, "period")
+LIMITS = ("slew_violations", "capacitance_violations")
+FIGURES = (*SLACKS, "period", *LIMITS)
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(r"figure (\w+) (\S+)")
@@ -51,8 +52,9 @@ def figures(text):
 
 
 def faults(found, period):
-    """Slacks under zero, and a clock that is not the stated one."""
+    """Slacks under zero, Liberty slew and capacitance limits broken, and a clock that is not the stated one."""
     problems = [f"{name} {found[name]:.3f} ns" for name in SLACKS if found[name] < 0]
+    problems += [f"{found[name]:g} {name.replace('_', ' ')}" for name in LIMITS if found[name] != 0]
     if not math.isclose(found["period"], period, rel_tol=1e-6):
         problems.append(f"clock period {found['period']:g} ns, not {period:g} ns")
     return problems

@@ -10,6 +10,8 @@ figure hold_slack 0.31
 figure shift_gate_setup_slack 1.5
 figure word_gate_setup_slack 1.6
 figure period 2
+figure slew_violations 0
+figure capacitance_violations 0
 """
 
 
@@ -22,7 +24,8 @@ def run_pair(tmp_path, period=2.0, sdc=None):
 def test_figures_of_a_good_log():
     found = timing.figures(GOOD)
     assert found == {"setup_slack": 1.25, "hold_slack": 0.31, "shift_gate_setup_slack": 1.5,
-                     "word_gate_setup_slack": 1.6, "period": 2.0}
+                     "word_gate_setup_slack": 1.6, "period": 2.0, "slew_violations": 0.0,
+                     "capacitance_violations": 0.0}
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -48,6 +51,13 @@ def test_slack_just_under_zero_fails():
     for name in timing.SLACKS:
         assert timing.faults({**found, name: 0.0}, 2.0) == []
         assert timing.faults({**found, name: -0.001}, 2.0) == [f"{name} -0.001 ns"]
+
+
+@pytest.mark.parametrize("name, text", [("slew_violations", "1 slew violations"),
+                                        ("capacitance_violations", "1 capacitance violations")])
+def test_one_limit_violation_fails(name, text):
+    found = timing.figures(GOOD)
+    assert timing.faults({**found, name: 1.0}, 2.0) == [text]
 
 
 def test_another_period_fails():
@@ -98,6 +108,7 @@ def test_pair_against_hand_calculation(tmp_path):
     # 0.2912889 + 0.021816 * 0.0367103 = 0.29209 ns, and 2.0 - 0.5 - 0.29209 = 1.20791 ns.
     found = run_pair(tmp_path)
     assert found["hold_slack"] == pytest.approx(0.31192, rel=0.01)
+    assert timing.faults(found, 2.0) == []
     assert found["setup_slack"] == pytest.approx(1.20791, rel=0.01)
     assert (tmp_path / "deser.sdf").read_text().startswith("(DELAYFILE")
 

@@ -25,5 +25,7 @@ foreach gate {shift_gate word_gate} {
   puts "figure ${gate}_setup_slack [get_property [get_pins $gate/GATE] slack_max]"
 }
 puts "figure period [get_property [get_clocks clk] period]"
+puts "figure slew_violations [sta::max_slew_violation_count]"
+puts "figure capacitance_violations [sta::max_capacitance_violation_count]"
 
 write_sdf -divider . -digits 4 -no_timestamp $::env(AGLET_SDF)

@@ -169,9 +169,9 @@ block/timing.py runs OpenSTA (block/flow/sta.tcl) on the routed netlist at tt_02
 kit's Liberty and ours for that corner, the SPEF that the flow's OpenRCX writes from the layout (the platform's one
 set of rules serves both corners), and the SDC above with propagated clocks. It reports the worst setup and hold
 slack, the setup slack at the GATE pin of each clock gate (OpenSTA's clock-gating check), writes an SDF per corner,
-and fails on a negative slack, a clock period other than 10 ns, a missing figure or SDF, or any error or
-unresolved-object warning from OpenSTA. tests/test_block_timing.py checks the script on a two-flip-flop case
-against a hand calculation from the kit's Liberty tables (within 1%).
+and fails on a negative slack, a pin past its Liberty slew or capacitance limit, a clock period other than 10 ns, a
+missing figure or SDF, or any error or unresolved-object warning from OpenSTA. tests/test_block_timing.py checks the
+script on a two-flip-flop case against a hand calculation from the kit's Liberty tables (within 1%).
 
 block/run_rtl.py then runs the routed netlist with each corner's SDF against the model, on the same stream as the
 RTL run (seed 9, 261 frame pulses, 219 of them complete frames).
