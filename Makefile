@@ -8,8 +8,12 @@ CELLS := aglet_tspcff_1
 CORNERS := tt_025C_1v80 ss_100C_1v60
 TYPICAL := tt_025C_1v80
 CONFIG := signoff/aglet.toml
+# The kit's flip-flop, characterised by our own method and judged against the kit's tables
+KIT_CELLS := sky130_fd_sc_hd__dfxtp_1
+REFERENCE := signoff/reference.toml
+KIT_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 
-.PHONY: all views roundtrip extract characterise liberty verilog cell signoff check test update clean
+.PHONY: all views roundtrip extract characterise liberty verilog cell signoff reference check test update clean
 .PHONY: block-synth block-rtl enable-proof block
 
 all: signoff
@@ -37,15 +41,19 @@ cell: $(VENV)/ready
 # EXTRACTION AND CHARACTERISATION
 extract: views
 	signoff extract $(CONFIG) $(CELLS)
+	signoff extract $(REFERENCE) $(KIT_CELLS)
 
 characterise: extract
-	$(PY) -m aglet.characterise --corners "$(CORNERS)" $(CELLS)
+	$(PY) -m aglet.characterise --corners "$(CORNERS)" $(CELLS) $(KIT_CELLS)
 
 # LIBERTY AND VERILOG
 liberty: characterise
 	for corner in $(CORNERS); do \
 	    $(PY) -m aglet.liberty --corner $$corner --out build/lib/aglet__$$corner.lib \
 	        $(foreach c,$(CELLS),build/characterise/$(c)/$$corner/results.json) || exit 1; \
+	    $(PY) -m aglet.liberty --corner $$corner --prefix reference --lef $(KIT_LEF) \
+	        --out build/reference/lib/reference__$$corner.lib \
+	        $(foreach c,$(KIT_CELLS),build/characterise/$(c)/$$corner/results.json) || exit 1; \
 	done
 
 verilog: liberty
@@ -88,7 +96,11 @@ block: block-rtl enable-proof views
 	done
 
 # SIGN-OFF
-signoff: verilog roundtrip block
+# The reference run comes first, so that the library's verdict is the last line
+reference: liberty
+	signoff run $(REFERENCE)
+
+signoff: verilog roundtrip block reference
 	signoff run $(CONFIG)
 
 test: extract

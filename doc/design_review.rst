@@ -301,3 +301,35 @@ The design review records five findings against it.
        the whole stall.
      - ``benches/retention_tspcff_1.sp``: 7.81 ps for D rising at both
        corners, 210.94 ps (tt) and 367.19 ps (ss) for D falling.
+
+Review of the work filed after the first routed block
+-----------------------------------------------------
+
+A third review read the requirements, the plan and the items filed after the
+first routed block. Its finding on the power cross-check is kept here. The
+others belong to later items and come with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - The power cross-check compared OpenSTA's ``report_power`` with the
+       kit's dfxtp_1 Liberty against the energy bench on the extracted
+       netlist. The kit's tables come from another extraction and give about
+       -5.6% at activity 0 and -22% at activity 1, so a 5% check cannot pass.
+     - high
+     - Cross-check dfxtp_1 with the Liberty that our characteriser makes
+       from the same extracted netlist, and report the kit Liberty's gap
+       beside it.
+     - The bench ``power_dfxtp_1`` of ``signoff/reference.toml`` runs
+       ``benches/power.py`` at tt and ss. Its row ``power_dfxtp_1`` bounds
+       the worst error at 5%, and the stretch row ``power_dfxtp_1_kit``
+       prints the kit Liberty's. ``power_tspcff_1`` of
+       ``signoff/aglet.toml`` does the same for aglet_tspcff_1 with our
+       Liberty. The figures are in ``doc/characterisation.md``.

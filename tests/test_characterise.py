@@ -1,5 +1,6 @@
 import itertools
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -167,6 +168,70 @@ def test_every_search_but_the_first_starts_from_a_neighbour():
             assert step in ((1, 0), (0, 1)) and (search.kind, search.edge) == (search.after.kind, search.after.edge)
 
 
+# ENERGY TABLES
+
+def delay_values(energy_fj, vdd=1.8):
+    """Printed values of a delay deck whose events draw energy_fj(event, copy) from VPWR at every CLK slew."""
+    found = {}
+    for i, c in itertools.product(range(len(TSPC.clock_slews)), range(len(TSPC.loads))):
+        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            found[f"{name}_{i}_{c}"] = 1e-10
+        for event in flop.delay_events():
+            found[f"supply_{event.name}_{i}_{c}"] = -energy_fj(event.name, c) * 1e-15 / vdd
+            found[f"pin_{event.name}_{i}_{c}"] = 2e-15 * vdd
+    return found
+
+
+def event_energy(name, copy):
+    """Unequal figures for every event, fJ; the edges that raise Q also charge the copy's load, C V2."""
+    number = int(name[3:]) if name.startswith("clk") else 20 + flop.D_RISES.index(name) if name in flop.D_RISES else 30 + flop.D_FALLS.index(name)
+    load = TSPC.loads[copy] * 1e3 * 1.8 ** 2 if name in (flop.Q_RISE, "clk14") else 0.0
+    return 1.0 + 0.37 * number + load
+
+
+def test_energy_tables_follow_the_kit_convention():
+    results = flop.delay_results(delay_values(event_energy), TT, TSPC, 0.0)
+    energy = results["energy"]
+
+    def fj(name, copy=0):
+        return event_energy(name, copy) / 1e3    # pJ
+
+    quiet = (fj("clk4") + fj("clk10")) / 2
+    assert energy["CLK"]["rise"][0] == pytest.approx(quiet)
+    assert energy["CLK"]["fall"][0] == pytest.approx((fj("clk3") + fj("clk9")) / 2)
+    for copy, load in enumerate(TSPC.loads):
+        half = 0.5 * load * 1.8 ** 2
+        assert energy["Q"]["rise"][0][copy] == pytest.approx(fj("clk6", copy) - quiet - half)
+        assert energy["Q"]["fall"][0][copy] == pytest.approx(fj("clk12") - quiet - half)
+    assert energy["D"]["CLK"]["rise"][0] == pytest.approx(fj("d_rise_high") + fj("clk5") - fj("clk3"))
+    assert energy["D"]["CLK"]["fall"][0] == pytest.approx(fj("d_fall_high") + fj("clk11") - fj("clk9"))
+    assert energy["D"]["!CLK"]["rise"][0] == pytest.approx(fj("d_rise_low") + fj("clk14") - fj("clk6"))
+    assert energy["D"]["!CLK"]["fall"][0] == pytest.approx(fj("d_fall_low") + fj("clk16") - fj("clk12"))
+
+
+def test_pin_tables_add_up_to_the_energy_bench_cycles():
+    # At data activity 1 with D moving while CLK is high, each cycle is a rise that moves Q, a change of D and the
+    # fall after it. A power tool adds both CLK tables, one D table (CLK high), one Q table and the load's C V2 / 2.
+    results = flop.delay_results(delay_values(event_energy), TT, TSPC, 0.0)
+    energy, half = results["energy"], 0.5 * TSPC.loads[0] * 1.8 ** 2
+    tables = (energy["CLK"]["rise"][0] + energy["CLK"]["fall"][0] + half
+              + (energy["D"]["CLK"]["rise"][0] + energy["D"]["CLK"]["fall"][0]) / 2
+              + (energy["Q"]["rise"][0][0] + energy["Q"]["fall"][0][0]) / 2)
+    events = sum(event_energy(name, 0) for name in ("clk6", "d_fall_high", "clk11", "clk12", "d_rise_high", "clk5")) / 2
+    assert tables * 1e3 == pytest.approx(events)
+    steady = (energy["CLK"]["rise"][0] + energy["CLK"]["fall"][0]) * 1e3
+    assert steady == pytest.approx(sum(event_energy(name, 0) for name in ("clk3", "clk4", "clk9", "clk10")) / 2)
+
+
+def test_delay_deck_events_keep_their_order():
+    times = {event.name: event.time for event in flop.delay_events()}
+    assert times["clk4"] < times["d_rise_high"] < times["clk5"]
+    assert times["clk10"] < times["d_fall_high"] < times["clk11"]
+    assert times["clk13"] < times["d_rise_low"] < times["clk14"]
+    assert times["clk15"] < times["d_fall_low"] < times["clk16"]
+    assert max(times.values()) < flop.delay_stop()
+
+
 # LEAKAGE
 
 def leakage_values(vdd=1.8):
@@ -216,6 +281,86 @@ def test_floating_nodes_of_the_tspc_flop():
     for state, nodes in expected.items():
         assert TSPC.floating(*state) == nodes
     assert [flop.when(*state) for state in itertools.islice(flop.states(), 2)] == ["!CLK&!D&!Q", "!CLK&!D&Q"]
+
+
+# LEAKAGE OF STATIC CELLS
+
+STATIC_FLOP = Path(__file__).resolve().parent / "cases" / "static_flop.spice"
+DFXTP = Path(__file__).resolve().parent.parent / "build" / "extracted" / "sky130_fd_sc_hd__dfxtp_1.spice"
+
+
+def static_storage(clock, data, output):
+    """The latch loop of tests/cases/static_flop.spice that holds the state: the slave's while CLK is low."""
+    if not clock:
+        return {"s": output, "sb": 1 - output}
+    return {"mb": output, "m": 1 - output}
+
+
+def leakage_run(folder, netlist, setup):
+    deck = flop.leakage_deck(TT, netlist, setup, ngspice.header(TT, netlist))
+    return flop.leakage_results(ngspice.values(ngspice.run(folder, deck)), TT, setup)
+
+
+def test_static_flop_keeps_every_state_with_its_storage_nodes_named(tmp_path):
+    entries = leakage_run(tmp_path, STATIC_FLOP, cells.Flop(storage=static_storage))
+    assert [entry["when"] for entry in entries] == [flop.when(*state) for state in flop.states()]
+    assert all(0 < entry["value"] < 1.0 for entry in entries)     # nW
+
+
+def test_static_flop_without_storage_nodes_loses_a_state(tmp_path):
+    # Copies that differ only in Q solve to the same point, so one of each pair must fail
+    with pytest.raises(ngspice.SimulationError, match=r"Q is .* V at the operating point"):
+        leakage_run(tmp_path, STATIC_FLOP, cells.Flop())
+
+
+def test_static_flop_with_inverted_storage_levels_fails(tmp_path):
+    def inverted(clock, data, output):
+        return {node: 1 - level for node, level in static_storage(clock, data, output).items()}
+    with pytest.raises(ngspice.SimulationError, match="state !CLK&!D&!Q: Q is 1.8 V"):
+        leakage_run(tmp_path, STATIC_FLOP, cells.Flop(storage=inverted))
+
+
+def test_driven_node_named_at_the_wrong_level_fails(tmp_path):
+    # While CLK is low the open master gate drives m to !D, whatever the nodeset says
+    def wrong(clock, data, output):
+        return static_storage(clock, data, output) | ({"m": data} if not clock else {})
+    with pytest.raises(ngspice.SimulationError, match="state !CLK&!D&!Q: the storage node m of the free copy settled"):
+        leakage_run(tmp_path, STATIC_FLOP, cells.Flop(storage=wrong))
+
+
+def test_kit_flip_flop_keeps_every_state(tmp_path):
+    if not DFXTP.is_file():
+        pytest.fail(f"no {DFXTP}; make extract writes it")
+    entries = leakage_run(tmp_path, DFXTP, cells.cell("sky130_fd_sc_hd__dfxtp_1"))
+    assert len(entries) == 8 and all(0 < entry["value"] < 1.0 for entry in entries)
+
+
+def test_node_named_floating_and_storage_is_refused():
+    setup = cells.Flop(floating=cells.tspc_floating, storage=lambda clock, data, output: {"qn": 1})
+    with pytest.raises(ngspice.SimulationError, match="qn named both floating and storage"):
+        flop.leakage_deck(TT, STATIC_FLOP, setup, "")
+
+
+def test_storage_node_just_either_side_of_half_supply():
+    setup = cells.Flop(storage=static_storage)
+    found = {}
+    for number, state in enumerate(flop.states()):
+        for copy in ("free", "held"):
+            found[f"output_{copy}{number}"] = state[2] * 1.8
+            found[f"leakage_{copy}{number}"] = 1e-12
+            for node, level in static_storage(*state).items():
+                found[f"node_{node}_{copy}{number}"] = level * 1.8
+    found["node_s_held1"] = 0.901      # state !CLK&!D&Q holds s at 1
+    assert len(flop.leakage_results(found, TT, setup)) == 8
+    found["node_s_held1"] = 0.899
+    with pytest.raises(ngspice.SimulationError, match="storage node s of the held copy settled at 0.899 V"):
+        flop.leakage_results(found, TT, setup)
+
+
+def test_dfxtp_storage_nodes_are_the_latch_that_holds():
+    storage = cells.cell("sky130_fd_sc_hd__dfxtp_1").storage
+    assert storage(0, 1, 0) == {"a_891_413": 0, "a_1059_315": 1}
+    assert storage(1, 0, 1) == {"a_634_159": 1, "a_466_413": 0}
 
 
 def test_unknown_cell_and_corner_are_refused():

@@ -126,7 +126,9 @@ def expected_tables(data):
         found["D", "setup_rising", f"{edge}_constraint"] = (constraint, data["setup"][edge])
         found["D", "hold_rising", f"{edge}_constraint"] = (constraint, data["hold"][edge])
         found["CLK", "internal_power", f"{edge}_power"] = ([index["clock_slew"]], data["energy"]["CLK"][edge])
-        found["D", "internal_power", f"{edge}_power"] = ([index["clock_slew"]], data["energy"]["D"][edge])
+        for level in ("!CLK", "CLK"):
+            found["D", f"internal_power when {level}", f"{edge}_power"] = (
+                [index["clock_slew"]], data["energy"]["D"][level][edge])
         found["Q", "internal_power", f"{edge}_power"] = (delay, data["energy"]["Q"][edge])
     found["CLK", "min_pulse_width", "rise_constraint"] = ([index["constraint_slew"]], data["min_pulse_width"]["high"])
     found["CLK", "min_pulse_width", "fall_constraint"] = ([index["constraint_slew"]], data["min_pulse_width"]["low"])
@@ -166,6 +168,18 @@ def test_fixture_shows_exchanged_axes_and_edges():
     for (pin, kind, table), (_, values) in expected_tables(fixture()).items():
         other = table.replace("rise", "fall") if "rise" in table else table.replace("fall", "rise")
         assert expected_tables(fixture())[pin, kind, other][1] != values
+    for edge in ("rise", "fall"):
+        low, high = (expected_tables(fixture())["D", f"internal_power when {level}", f"{edge}_power"][1]
+                     for level in ("!CLK", "CLK"))
+        assert low != high
+
+
+def test_d_energy_is_split_by_clock_level_and_clk_has_one_group(written):
+    cell = liberty.cell_of(liberty.read(written), CELL)
+    pins = {pin.args[0]: pin for pin in cell.each("pin")}
+    assert [group.attributes.get("when") for group in pins["D"].each("internal_power")] == ["!CLK", "CLK"]
+    assert [group.attributes.get("when") for group in pins["CLK"].each("internal_power")] == [None]
+    assert [group.attributes["related_pin"] for group in pins["Q"].each("internal_power")] == ["CLK"]
 
 
 # ATTRIBUTES
@@ -299,6 +313,11 @@ BAD = {
     "true for a number": (setting(["capacitance", "D", "rise"], True), "True is not a number"),
     "zero delay": (setting(["delay", "cell_rise", 4, 4], 0.0), "delay.cell_rise[4][4]: 0.0 must be greater than 0"),
     "negative leakage": (setting(["leakage", 3, "value"], -0.0001), "leakage[3].value: -0.0001 must not be negative"),
+    "D energy with one level": (without(["energy", "D", "CLK"]), "energy.D: missing CLK"),
+    "D energy by edge alone": (setting(["energy", "D"], {"rise": [0.001] * 5, "fall": [0.001] * 5}),
+                               "energy.D: missing !CLK, CLK"),
+    "D energy level short": (lambda d: d["energy"]["D"]["!CLK"]["fall"].pop(),
+                             "energy.D.!CLK.fall: expected a list of 5"),
     "unknown corner field": (setting(["corner", "res"], "high"), "corner: unknown field res"),
     "unknown top field": (setting(["delays"], {}), "top level: unknown field delays"),
     "corner name and vdd disagree": (setting(["corner", "vdd"], 1.6), "disagree with the name tt_025C_1v80"),

@@ -1,8 +1,12 @@
-"""What the characteriser must know of each cell: its ports, its index grid, and its floating nodes."""
+"""What the characteriser must know of each cell: its ports, its index grid, and the nodes that hold its state."""
 
 from dataclasses import dataclass, field
 
 FLOP_PORTS = ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q")
+
+
+def none(clock, data, output):
+    return {}
 
 
 def tspc_floating(clock, data, output):
@@ -17,9 +21,18 @@ def tspc_floating(clock, data, output):
     return floating
 
 
+def dfxtp_storage(clock, data, output):
+    """{node: level} of the latch loop that holds the state of sky130_fd_sc_hd__dfxtp_1, named as Magic extracts
+    the kit's layout: the slave loop while CLK is low, the master loop while it is high."""
+    if not clock:
+        return {"a_891_413": output, "a_1059_315": 1 - output}
+    return {"a_634_159": output, "a_466_413": 1 - output}
+
+
 @dataclass(frozen=True)
 class Flop:
-    floating: callable
+    floating: callable = none     # dynamic nodes, {node: level} in each state
+    storage: callable = none      # static latch nodes, {node: level} in each state
     clock_slews: tuple = (0.01, 0.05, 0.15, 0.4, 1.0)      # ns
     loads: tuple = (0.0005, 0.002, 0.005, 0.012, 0.03)      # pF
     constraint_slews: tuple = (0.01, 0.3, 1.0)              # ns
@@ -28,7 +41,8 @@ class Flop:
 
 
 CELLS = {
-    "aglet_tspcff_1": Flop(tspc_floating),
+    "aglet_tspcff_1": Flop(floating=tspc_floating),
+    "sky130_fd_sc_hd__dfxtp_1": Flop(storage=dfxtp_storage),
 }
 
 

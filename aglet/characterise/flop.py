@@ -47,6 +47,7 @@ def instance(name, cell, clock, data, ground, supply, output):
 
 HALF = 5.0     # ns, half the clock period of the delay deck
 FIRST = 2.0    # ns, the first rising CLK edge
+EDGES = 17     # CLK edges, the last one followed by a half period
 
 
 @dataclass(frozen=True)
@@ -57,16 +58,35 @@ class Event:
     rising: bool
 
 
+# D's changes, each in the middle of a half period, with its level after the change
+D_CHANGES = (("d_rise_high", 4.5, 1), ("d_fall_high", 10.5, 0), ("d_rise_low", 13.5, 1), ("d_fall_low", 15.5, 0))
+
+
 def delay_events():
-    clock = [Event(f"clk{k}", "CLK", FIRST + k * HALF, k % 2 == 0) for k in range(10)]
-    data = [Event("d_rise_low", "D", FIRST + 1.5 * HALF, True), Event("d_fall_high", "D", FIRST + 4.5 * HALF, False),
-            Event("d_rise_high", "D", FIRST + 6.5 * HALF, True), Event("d_fall_low", "D", FIRST + 7.5 * HALF, False)]
+    clock = [Event(f"clk{k}", "CLK", FIRST + k * HALF, k % 2 == 0) for k in range(EDGES)]
+    data = [Event(name, "D", FIRST + half * HALF, bool(level)) for name, half, level in D_CHANGES]
     return sorted(clock + data, key=lambda event: event.time)
 
 
-# clk0 captures D = 0, clk2 raises Q, clk4 keeps Q = 1, clk6 lowers Q, clk8 keeps Q = 0
-Q_RISE, Q_FALL, QUIET_RISES, FALLS = "clk2", "clk6", ("clk4", "clk8"), ("clk1", "clk3", "clk5", "clk7", "clk9")
-D_RISES, D_FALLS = ("d_rise_low", "d_rise_high"), ("d_fall_high", "d_fall_low")
+def delay_stop():
+    return FIRST + EDGES * HALF
+
+
+# clk0 captures D = 0. The cycle after a change of Q still costs more than a steady one, so the CLK tables come from
+# the second quiet cycle in each state: clk3 and clk4 with Q at 0, clk9 and clk10 with Q at 1. D changes while CLK
+# is high before clk5 and clk11, so clk6 raises Q and clk12 lowers it after a quiet low phase, as in the energy
+# bench. D changes while CLK is low before clk14 and clk16, which move Q again.
+Q_RISE, Q_FALL = "clk6", "clk12"
+QUIET_RISES = {0: "clk4", 1: "clk10"}       # steady, by Q
+PLAIN_FALLS = {0: "clk3", 1: "clk9"}        # steady, by Q, with D unchanged since the rise before
+RISES = tuple(f"clk{k}" for k in range(2, EDGES, 2))
+FALLS = tuple(f"clk{k}" for k in range(3, EDGES, 2))
+D_RISES, D_FALLS = ("d_rise_high", "d_rise_low"), ("d_fall_high", "d_fall_low")
+
+# when: edge: (D's event, the CLK edge after it, and that edge had D not moved). A D change is paid for partly in
+# its own window and partly at the next CLK edge, where the cell takes the new D in.
+D_BY_CLOCK = {"!CLK": {"rise": ("d_rise_low", "clk14", Q_RISE), "fall": ("d_fall_low", "clk16", Q_FALL)},
+              "CLK": {"rise": ("d_rise_high", "clk5", PLAIN_FALLS[0]), "fall": ("d_fall_high", "clk11", PLAIN_FALLS[1])}}
 
 
 def windows(events, slew, stop):
@@ -81,7 +101,7 @@ def windows(events, slew, stop):
 
 def delay_deck(corner, netlist, flop, header):
     vdd, loads, events = corner.vdd, flop.loads, delay_events()
-    stop = FIRST + 10 * HALF
+    stop = delay_stop()
     clock_times = [event.time for event in events if event.pin == "CLK"][1:]
     data_times = [event.time for event in events if event.pin == "D"]
     lines = [header, ".option klu", "VGND vgnd 0 0"]
@@ -142,7 +162,7 @@ def delay_results(found, corner, flop, leakage_nw):
     """Delay, slew and energy tables and pin capacitances from the delay deck's values."""
     vdd, loads, slews = corner.vdd, flop.loads, flop.clock_slews
     leakage_w = leakage_nw * 1e-9
-    stop = FIRST + 10 * HALF
+    stop = delay_stop()
 
     def energy(index, copy, event):
         start, end = windows(delay_events(), slews[index], stop)[event]
@@ -159,22 +179,32 @@ def delay_results(found, corner, flop, leakage_nw):
     tables = {name: [[measured(found, f"{name}_{index}_{copy}") * 1e9 for copy in range(len(loads))]
                      for index in range(len(slews))]
               for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-    copies = range(len(loads))
+    # ENERGY
+    # The kit's convention: CLK's rise holds an edge that leaves Q alone, and Q's tables hold only what an edge that
+    # moves Q costs beyond it, less the load's C V2 / 2, so a tool that adds the pin tables counts each edge once.
+    # CLK's fall holds an edge with D unchanged since the rise, and D's tables hold what the next CLK edge costs
+    # beyond its cost had D not moved.
+    copies, points = range(len(loads)), range(len(slews))
     load_energy = [0.5 * load * vdd ** 2 for load in loads]   # pJ
+    quiet = [mean(energy(i, c, e) for c in copies for e in QUIET_RISES.values()) for i in points]
+    plain = [mean(energy(i, c, e) for c in copies for e in PLAIN_FALLS.values()) for i in points]
+
+    def data_energy(i, c, event, following, baseline):
+        return energy(i, c, event) + energy(i, c, following) - energy(i, c, baseline)
+
     energies = {
-        "CLK": {"rise": [mean(energy(i, c, e) for c in copies for e in QUIET_RISES) for i in range(len(slews))],
-                "fall": [mean(energy(i, c, e) for c in copies for e in FALLS) for i in range(len(slews))]},
-        "D": {"rise": [mean(energy(i, c, e) for c in copies for e in D_RISES) for i in range(len(slews))],
-              "fall": [mean(energy(i, c, e) for c in copies for e in D_FALLS) for i in range(len(slews))]},
-        "Q": {"rise": [[energy(i, c, Q_RISE) - load_energy[c] for c in copies] for i in range(len(slews))],
-              "fall": [[energy(i, c, Q_FALL) - load_energy[c] for c in copies] for i in range(len(slews))]},
+        "CLK": {"rise": quiet, "fall": plain},
+        "D": {level: {edge: [mean(data_energy(i, c, *events[edge]) for c in copies) for i in points]
+                      for edge in ("rise", "fall")} for level, events in D_BY_CLOCK.items()},
+        "Q": {"rise": [[energy(i, c, Q_RISE) - quiet[i] - load_energy[c] for c in copies] for i in points],
+              "fall": [[energy(i, c, Q_FALL) - quiet[i] - load_energy[c] for c in copies] for i in points]},
     }
 
     # Pin capacitance is charge over swing at the second CLK slew, as a quick edge
     quick = 1
     capacitance = {
-        "CLK": {"rise": mean(charge(quick, c, e) for c in copies for e in (Q_RISE, Q_FALL) + QUIET_RISES) / vdd * 1e12,
-                "fall": mean(charge(quick, c, e) for c in copies for e in FALLS[1:]) / vdd * 1e12},
+        "CLK": {"rise": mean(charge(quick, c, e) for c in copies for e in RISES) / vdd * 1e12,
+                "fall": mean(charge(quick, c, e) for c in copies for e in FALLS) / vdd * 1e12},
         "D": {"rise": mean(charge(quick, c, e) for c in copies for e in D_RISES) / vdd * 1e12,
               "fall": mean(charge(quick, c, e) for c in copies for e in D_FALLS) / vdd * 1e12},
     }
@@ -405,7 +435,8 @@ def constraint_results(found, flop):
 # A DC operating point of two copies in each stable state. In the free copy a node that nothing drives settles
 # where its leakage takes it, which is the figure for a long stop. Where that loses the state, the figure comes
 # from the held copy, whose floating nodes are held at their levels by sources of their own, as just after the
-# state was entered. Those sources' currents are left out.
+# state was entered. Those sources' currents are left out. A static latch has two stable points in DC, so its
+# storage nodes get a nodeset at their levels in both copies, and each must settle on its own side of VDD/2.
 
 def states():
     return list(itertools.product((0, 1), repeat=3))
@@ -418,8 +449,12 @@ def when(clock, data, output):
 def leakage_deck(corner, netlist, flop, header):
     vdd = corner.vdd
     lines = [header, ".option klu gmin=1e-15", "VGND vgnd 0 0"]
-    for number, (clock, data, output) in enumerate(states()):
-        floating = sorted(flop.floating(clock, data, output).items())
+    for number, state in enumerate(states()):
+        floating = sorted(flop.floating(*state).items())
+        storage = sorted(flop.storage(*state).items())
+        if both := sorted(set(flop.floating(*state)) & set(flop.storage(*state))):
+            raise SimulationError(f"state {when(*state)}: {', '.join(both)} named both floating and storage")
+        clock, data, output = state
         for copy in ("free", "held"):
             tag = f"{copy}{number}"
             lines += [f"VPWR_{tag} vpwr_{tag} 0 {vdd}",
@@ -429,13 +464,17 @@ def leakage_deck(corner, netlist, flop, header):
                 lines += [f"VHOLD_{tag}_{node} x{tag}.{node} 0 {level * vdd}" for node, level in floating]
             else:
                 lines += [f".nodeset v(x{tag}.{node})={level * vdd}" for node, level in floating]
+            lines += [f".nodeset v(x{tag}.{node})={level * vdd}" for node, level in storage]
     lines += [".control", "op", BEGIN_RESULTS]
-    for number, (clock, data, output) in enumerate(states()):
+    for number, state in enumerate(states()):
+        clock, data, output = state
         for copy in ("free", "held"):
             tag = f"{copy}{number}"
             lines += [f"let leakage_{tag} = -{vdd} * (i(vpwr_{tag}) + {clock} * i(vclk_{tag}) + {data} * i(vd_{tag}))",
                       f"let output_{tag} = v(q_{tag})", f"print leakage_{tag} output_{tag}"]
-        for node, _ in sorted(flop.floating(clock, data, output).items()):
+            for node, _ in sorted(flop.storage(*state).items()):
+                lines += [f"let node_{node}_{tag} = v(x{tag}.{node})", f"print node_{node}_{tag}"]
+        for node, _ in sorted(flop.floating(*state).items()):
             lines += [f"let node_{node}_free{number} = v(xfree{number}.{node})", f"print node_{node}_free{number}"]
     lines += [END_RESULTS, END, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -450,9 +489,20 @@ def held(found, corner, flop, number, state):
                for node, level in flop.floating(*state).items())
 
 
+def stored(found, corner, flop, number, state):
+    """Raise if a storage node of either copy settled on the wrong side of VDD/2, so the latch took the other state."""
+    for copy in ("free", "held"):
+        for node, level in sorted(flop.storage(*state).items()):
+            volts = take(found, f"node_{node}_{copy}{number}")
+            if (volts > corner.vdd / 2) != bool(level):
+                raise SimulationError(f"state {when(*state)}: the storage node {node} of the {copy} copy settled at "
+                                      f"{volts:.3g} V, away from its level {level}")
+
+
 def leakage_results(found, corner, flop):
     entries = []
     for number, state in enumerate(states()):
+        stored(found, corner, flop, number, state)
         output = take(found, f"output_held{number}")
         if abs(output - state[2] * corner.vdd) > 0.1 * corner.vdd:
             raise SimulationError(f"state {when(*state)}: Q is {output:.3g} V at the operating point")

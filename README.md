@@ -12,7 +12,7 @@ CRC-8 check register.
 
 | cell | function | area (um2) | state |
 |---|---|---|---|
-| aglet_tspcff_1 | true single-phase clock D flip-flop, rising edge, 11 devices | 15.01 | layout, round trip, LEF, CDL, Liberty at tt and ss, Verilog with specify, energy bench |
+| aglet_tspcff_1 | true single-phase clock D flip-flop, rising edge, 11 devices | 15.01 | layout, round trip, LEF, CDL, Liberty at tt and ss, Verilog with specify, energy bench, power cross-check |
 
 The area is the figure aglet_tspcff_1.area_um2 of `signoff run signoff/aglet.toml`.
 At tt, aglet_tspcff_1 takes 14.75, 22.09 and 29.24 fJ a cycle at data activity 0, 0.5 and 1, 0.30 to
@@ -37,7 +37,7 @@ registers, flow and results.
 
 A fresh machine needs two commands:
 
-    make            # build every cell and view, characterise, then signoff run signoff/aglet.toml
+    make            # build every cell and view, characterise, then signoff run signoff/reference.toml and signoff/aglet.toml
     make check      # unit tests, then make
 
 `make cell CELL=aglet_tspcff_1` rebuilds one cell's layout, round trip and LEF
@@ -45,8 +45,12 @@ and nothing else. `make roundtrip` has Magic read every cell's GDS back as .mag,
 compares the copy with ours layer by layer and label by label, and runs Magic's
 full DRC on the copy between two stacks of the kit's tap cell (doc/roundtrip.md).
 `make liberty` extracts and characterises every cell at tt_025C_1v80 and
-ss_100C_1v60 (doc/characterisation.md), and `make verilog` times the Verilog
-models from the tt Liberty. `make update` copies the built LEF, Liberty and
+ss_100C_1v60 (doc/characterisation.md), and with them the kit's
+sky130_fd_sc_hd__dfxtp_1 as a reference for the method. `make verilog` times
+the Verilog models from the tt Liberty, and `make reference` runs
+`signoff run signoff/reference.toml`, which sets our tables of dfxtp_1 beside
+the kit's own and checks OpenSTA's power figures against the energy bench.
+`make update` copies the built LEF, Liberty and
 Verilog over the committed views after a deliberate change. `make block` builds the
 deserialiser: the RTL run and the enable proof, then OpenROAD-flow-scripts on
 aglet_dbl rows, `check_power_grid`, OpenSTA at both corners with the layout's
@@ -67,7 +71,8 @@ folder of OpenROAD-flow-scripts, and Python 3.11 with `venv`. The Python package
 `signoff` is the project's sign-off tool. It builds nothing: it judges the
 layouts, schematics, LEF, Liberty, Verilog and benches that this project
 builds, against `signoff/aglet.toml` and the locked specification
-`signoff/aglet.limits.toml`. Its last line is the verdict, and only
+`signoff/aglet.limits.toml`, and our characterisation of the kit's flip-flop
+against `signoff/reference.toml`. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is listed in `signoff/pending`, which CI prints. No release is cut while that
 list holds a row.
@@ -82,6 +87,6 @@ list holds a row.
 | lef/, lib/, verilog/ | committed views, equal to the rebuilt ones |
 | benches/ | ngspice decks that signoff runs as benches, and their scripts |
 | block/ | the deserialiser: RTL, synthesis script, reference model, testbench, enable proof, and in block/flow/ its ORFS configuration, taps, power grid, SDC and OpenSTA script |
-| signoff/ | aglet.toml, the locked aglet.limits.toml, pending |
+| signoff/ | aglet.toml, the locked aglet.limits.toml, reference.toml, pending |
 | tests/ | pytest; tests/cases/ holds inputs we wrote |
 | doc/ | engineering notes and the design review table |

@@ -13,7 +13,7 @@ build/characterise/CELL/CORNER/ with `num_threads=1`. A pool of `nproc` workers 
 
 | deck | runs | figures |
 |---|---|---|
-| delay | one transient for each of the 5 CLK slews, with one copy of the cell for each of the 5 loads | CLK to Q delay and slew, internal energy of CLK, D and Q, pin capacitance of CLK and D |
+| delay | one transient of 17 CLK edges and 4 D changes for each of the 5 CLK slews, with one copy of the cell for each of the 5 loads | CLK to Q delay and slew, internal energy of CLK, D and Q, pin capacitance of CLK and D |
 | constraint | one copy, and a control loop of about 400 short transients | setup and hold for D rising and falling on 3 by 3 slews, minimum pulse width of CLK high and low |
 | leakage | one operating point of 16 copies | leakage in each of the 8 states of CLK, D and Q |
 
@@ -29,6 +29,9 @@ all. The searches of the constraint deck therefore run one after another on a si
 | CLK slew (delay, energy) | 0.01, 0.05, 0.15, 0.4, 1.0 ns |
 | load on Q | 0.5, 2, 5, 12, 30 fF |
 | CLK and D slew (constraints) | 0.01, 0.3, 1.0 ns |
+
+The same method characterises sky130_fd_sc_hd__dfxtp_1 from the netlist that `signoff extract` writes of the
+kit's layout, as a reference for the method (below).
 
 CLK and D get a max_transition of 1.0 ns, because a slow clock edge opens the first two stages of the TSPC
 flip-flop at once. Q gets 1.5 ns, which its rise slew at 30 fF stays under at both corners (1.29 ns at ss), and a
@@ -48,10 +51,46 @@ and each pulse width is the greater of the capture of a 1 and of a 0.
 ### Energy
 
 The supply charge is integrated over a window around each event, from just before its ramp to just before the
-next event's, for Q rising and falling, CLK rising with Q held at 1 and at 0, CLK falling in four states, and D
-rising and falling with CLK low and high. The energy is that charge times VDD, less the leakage over the window.
-Each Q event also has the load's C V2 / 2 taken out, as the kit's Liberty does, so a rise and a fall together
-carry only the cell's own energy. CLK and D figures are the mean over their events and loads.
+next event's ramp, and the energy is that charge times VDD, less the running leakage over the window. The tables
+follow the kit's convention, so that a power tool that adds the pin tables, as OpenSTA's `report_power` does,
+counts every edge once.
+
+| table | holds |
+|---|---|
+| CLK rise | a CLK rise that leaves Q unchanged, in a steady cycle, mean of Q at 0 and at 1 |
+| CLK fall | a CLK fall with D unchanged since the rise, in the same cycles |
+| Q rise and fall, related pin CLK | the CLK rise that moves Q, less the CLK rise table and the load's C V2 / 2 |
+| D, when "CLK" | D's own window while CLK is high, plus what the next CLK fall costs beyond a fall with D unchanged |
+| D, when "!CLK" | D's own window while CLK is low, plus what the next CLK rise costs beyond a rise that moves Q the same way after D changed while CLK was high |
+
+The load's C V2 / 2 is taken out of both Q tables, as in the kit's Liberty, so a rise and a fall together carry
+only the cell's own energy and the tool adds the load's C V2 as switching power.
+
+The delay deck's events are laid out for these definitions. clk0 captures D = 0, and two quiet cycles follow in
+each state, because the cycle just after Q changes still costs more than a steady one. In aglet_tspcff_1 at tt
+(CLK slew 50 ps), the first quiet cycle after Q rises takes 1.22 fJ from VPWR and a steady one 0.09 fJ. The CLK
+tables come from the second quiet cycle (clk3 and clk4 with Q at 0, clk9 and clk10 with Q at 1). D then changes
+while CLK is high before clk5 and clk11, so that clk6 raises Q and clk12 lowers it after a quiet low phase, as in
+the energy bench. D changes while CLK is low before clk14 and clk16, which move Q again.
+
+D's tables hold the next edge's share because a D change costs little in its own window when the cell takes the
+new value in only at the next edge. With CLK high, the master latch of sky130_fd_sc_hd__dfxtp_1 opens at the next
+fall, and that fall costs 13.6 fJ (D rising) and 15.4 fJ (D falling) more than a fall with D unchanged, against
+-0.5 and 5.4 fJ in D's own window (tt, 50 ps). The kit's own D tables hold about the window alone (-0.4 and 5.5 fJ
+at 10 ps in its tt Liberty), which is part of the kit Liberty's shortfall at high activity below. Counted that
+way, our tables would also leave about 7 fJ a cycle out of dfxtp_1's figure at activity 1, 8% of the bench's
+91 fJ (worked by hand from the delay deck's event energies).
+
+OpenSTA weighs each D group by the probability of its `when`, which is 0.5 for a clock with a 50% duty cycle,
+while the energy bench moves D only while CLK is high. With the next edge's share included, a change of D costs
+much the same at either level, averaged over rise and fall: 17.0 fJ with CLK high and 15.3 fJ with CLK low for
+dfxtp_1, 3.8 and 5.0 fJ for aglet_tspcff_1 (tt, 50 ps). The cross-check below shows what remains.
+
+signoff's arcs check measures D's energy with CLK held still, so it sees only D's own window. It compares one of
+D's two groups in each cell. For aglet_tspcff_1 it takes "!CLK", whose next-edge share is small, and passes. For
+dfxtp_1 it takes "CLK" and fails at both corners: 34.47 fJ in our tables (rise plus fall, tt, 10 ps) against
+5.19 to 5.44 fJ that it measures, and 26.2 against 4.40 to 4.60 fJ at ss. That item stands in `signoff/pending`
+as a tool row, and the power cross-check, which compares whole cycles, stands in for it.
 
 ### Leakage
 
@@ -69,19 +108,38 @@ cell_leakage_power at tt is 307.6 nW. The held copies' mean is 6.8 pW. At ss (10
 qn settles at 0.07 V, and no state draws more than 29 pW. A stop that long breaks the block's clock rule, so the
 running figure is the one that applies to a user who keeps the rule. The fault stands in signoff/pending.
 
+A static cell has no floating node, but each latch loop has two stable points in DC, and an operating point
+without help lands in one of them whatever the state asked for. The two copies of a state that differ only in Q
+are then the same circuit and solve to the same point, so one of them must fail. A static cell therefore names
+its storage nodes, the nodes of the loop that holds the state, with their levels in each state
+(`storage` in `aglet/characterise/cells.py`). Each gets a `.nodeset` at its level in both copies, and the run
+stops if a storage node settles on the other side of VDD/2 or Q lies more than 10% from its rail.
+
+| cell | CLK low | CLK high |
+|---|---|---|
+| sky130_fd_sc_hd__dfxtp_1 | slave loop: a_891_413 = Q, a_1059_315 = !Q | master loop: a_634_159 = Q, a_466_413 = !Q |
+| tests/cases/static_flop.spice | slave loop: s = Q, sb = !Q | master loop: mb = Q, m = !Q |
+
+The dfxtp_1 names are those Magic gives the kit's layout, which carries no labels on its inner nets.
+tests/cases/static_flop.spice is a transmission-gate master-slave flip-flop of our own, written for the tests.
+Without its storage nodes it fails as dfxtp_1 did (`state !CLK&!D&Q: Q is ... V at the operating point`), with
+them it keeps all eight states, and a driven node named at the wrong level stops the run
+(tests/test_characterise.py).
+
 ## Run time
 
-`taskset -c 4,5 .venv/bin/python -m aglet.characterise aglet_tspcff_1` on this 8-core machine, held to 2 cores,
-took 129 s for the two corners, in 6 ngspice processes, 2 at a time. Each process spends about 10 s loading the
-models. At this rate eight cells of this size would take about 17 minutes on 2 cores, against the plan's 12, and
-that overrun stands in signoff/pending. The delay deck's 5 ps time step, kept for 2 ps accuracy on the fastest
-slews, is most of it.
+`taskset -c 6,7 .venv/bin/python -m aglet.characterise aglet_tspcff_1 sky130_fd_sc_hd__dfxtp_1` on this 8-core
+machine, held to 2 cores, took 207 s for both cells at both corners, in 12 ngspice processes, 2 at a time. Each
+process spends about 10 s loading the models. The delay deck's 5 ps time step, kept for 2 ps accuracy on the
+fastest slews, is most of it, and its 17 CLK edges cost 1.7 times the 10 of the earlier deck. aglet_tspcff_1 alone
+takes 164 s of process time, about 82 s on 2 cores, so eight cells of its size and the reference flip-flop would
+take about 12.3 minutes on 2 cores, against the plan's 12. That overrun stands in signoff/pending.
 
-| process | tt_025C_1v80 | ss_100C_1v60 |
-|---|---|---|
-| delay | 70 s | 67 s |
-| constraint | 45 s | 50 s |
-| leakage | 9 s | 8 s |
+| process | aglet_tspcff_1 tt | aglet_tspcff_1 ss | dfxtp_1 tt | dfxtp_1 ss |
+|---|---|---|---|---|
+| delay | 50 s | 50 s | 74 s | 73 s |
+| constraint | 23 s | 28 s | 43 s | 44 s |
+| leakage | 7 s | 6 s | 6 s | 6 s |
 
 ## aglet_tspcff_1 beside sky130_fd_sc_hd__dfxtp_1 at tt
 
@@ -91,7 +149,7 @@ table: CLK slew 0.01 ns and 0.5 fF on Q, and D slew 0.01 ns for setup and hold.
 | figure | aglet_tspcff_1 | dfxtp_1 |
 |---|---|---|
 | area | 15.01 um2 | 20.02 um2 |
-| CLK to Q, Q rising | 97.1 ps | 269.2 ps |
+| CLK to Q, Q rising | 96.3 ps | 269.2 ps |
 | CLK to Q, Q falling | 147.0 ps | 265.2 ps |
 | setup, D rising | 2.3 ps | 50.8 ps |
 | setup, D falling | 183.6 ps | 103.3 ps |
@@ -99,13 +157,86 @@ table: CLK slew 0.01 ns and 0.5 fF on Q, and D slew 0.01 ns for setup and hold.
 | hold, D falling | -90.6 ps | -46.8 ps |
 | minimum pulse width, CLK high | 80.5 ps | 168.7 ps |
 | minimum pulse width, CLK low | 177.3 ps | 208.2 ps |
-| CLK capacitance | 2.689 fF | 1.794 fF |
+| CLK capacitance | 2.657 fF | 1.794 fF |
 | D capacitance | 1.486 fF | 1.678 fF |
 | cell_leakage_power | 307.6 nW (long stop), 6.8 pW running | 8.4 pW |
 
 The TSPC flip-flop is fast but costs the clock 50% more capacitance than dfxtp_1, whose clock drives one small
 inverter. Its D-to-CLK window is wide for D falling, because stage 1 then charges x through two series hvt pfets.
-Energy per cycle beside dfxtp_1 comes from the energy bench, which is not built yet.
+Energy per cycle beside dfxtp_1 is in doc/energy.md.
+
+## Reference run on sky130_fd_sc_hd__dfxtp_1
+
+The characteriser's tables are set beside a library made by another flow. `make` extracts the kit's dfxtp_1 with
+`signoff extract signoff/reference.toml` (C only, from the kit's layout), characterises it at tt and ss with the
+same method as our cells, writes build/reference/lib/reference__CORNER.lib, and runs
+`signoff run signoff/reference.toml` (kind models). Its reference check compares our delay and slew tables with the
+kit's Liberty of the same corner, and its logic, liberty and arcs checks simulate our tables again.
+
+| corner | median error of delays and slews | verdict |
+|---|---|---|
+| tt_025C_1v80 | 5.23% over 100 entries | pass (at most 10%) |
+| ss_100C_1v60 | 10.10% over 100 entries | not compared: the corner carries `unlike_kit`, with the evidence below |
+
+Signed medians by table, our figure against the kit's:
+
+| table | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|
+| cell_rise | +1.5% | -16.5% |
+| cell_fall | +5.3% | -8.3% |
+| rise_transition | +13.8% | -2.8% |
+| fall_transition | +0.7% | -17.5% |
+
+Constraints, whose definitions vary between characterisers, lie 11% (tt) and 15% (ss) from the kit's at the median,
+and the reference check does not judge them. The tt figures come from `signoff run signoff/reference.toml` in
+`make`. The ss figures come from `signoff run --only reference` on a copy of that configuration without its
+`unlike_kit` line, run by hand on the same characterisation (the check prints no ss figure while the corner is
+set aside), and the signed medians were read from models/reference.CORNER.csv of those runs.
+
+At tt our tables lie close to the kit's, slightly slow. At ss every table is faster than the kit's, by 3% to 18%.
+signoff's arcs check, which simulates our tables again with the same models and netlist, passes every delay and
+slew at ss within 5% or 2 ps, so our tables match the models there. The kit's ss Liberty is the one that is off.
+The bench `kit_inverter` of the same configuration (benches/kit_inverter.py) simulates the kit's own shipped
+netlist of sky130_fd_sc_hd__inv_1 with these models at the inner 5 by 5 slews and loads of its tables, and
+compares the delays with the kit's Liberty of each corner.
+
+| corner | median delay error | Y rising | Y falling |
+|---|---|---|---|
+| tt_025C_1v80 | -3.5% | +17.4% | -9.4% |
+| ss_100C_1v60 | -13.2% | +13.0% | -23.6% |
+
+The shipped netlist has no parasitics, so it is not expected to match at either corner, but from tt to ss its
+error moves by 10 points at the median and by 14 points on falling outputs, in the direction of our dfxtp_1. That
+move is the kit's ss Liberty being slower than these models, and it is the `unlike_kit` reason of ss. No bar was
+changed.
+
+## Power cross-check
+
+OpenSTA's `report_power` is run on a one-flip-flop netlist with the energy bench's clock and load, and compared
+with the energy bench (doc/energy.md) at data activity 0, 0.5 and 1 (benches/power.py). The netlist has the flip-flop,
+one sky130_fd_sc_hd__inv_1 on Q and a sky130_fd_sc_hd__clkbuf_1 driving CLK, because OpenSTA prices switching only
+on an instance's output net. The clock is ideal, with a 10 ns period, a 50% duty cycle and a 0.03 ns transition,
+and D is given 0, 0.5 and 1 transitions a period. The compared figure is the flip-flop's internal and switching
+energy per cycle plus the clock buffer's switching energy, which is the charge into CLK. OpenSTA's leakage is
+printed beside it and not compared, because our Liberty carries the long-stop leakage of the TSPC flip-flop (3.08
+fJ a cycle at tt), which does not flow while the clock runs. The bench runs the same deck on the same extracted
+netlist in the same signoff run. Note that OpenSTA links a cell to the first library read that defines it but
+takes its power tables from the last, so the script reads the flip-flop from one library only.
+
+| cell | Liberty | corner | bench a0 / a0.5 / a1 (fJ) | OpenSTA a0 / a0.5 / a1 (fJ) | worst error |
+|---|---|---|---|---|---|
+| aglet_tspcff_1 | ours | tt | 14.75 / 22.09 / 29.24 | 14.99 / 22.22 / 29.44 | 1.65% |
+| aglet_tspcff_1 | ours | ss | 11.57 / 17.46 / 23.21 | 11.73 / 17.51 / 23.30 | 1.38% |
+| sky130_fd_sc_hd__dfxtp_1 | ours, from the C-only extraction | tt | 48.70 / 69.74 / 90.72 | 48.82 / 69.31 / 89.81 | 1.01% |
+| sky130_fd_sc_hd__dfxtp_1 | ours, from the C-only extraction | ss | 38.50 / 54.92 / 71.27 | 38.57 / 54.65 / 70.72 | 0.77% |
+| sky130_fd_sc_hd__dfxtp_1 | the kit's | tt | 48.70 / 69.74 / 90.72 | 46.25 / 58.91 / 71.58 | 21.1% |
+| sky130_fd_sc_hd__dfxtp_1 | the kit's | ss | 38.50 / 54.92 / 71.27 | 36.35 / 46.45 / 56.54 | 20.7% |
+
+The rows power_tspcff_1 (signoff/aglet.toml) and power_dfxtp_1 (signoff/reference.toml) bound the worst error of
+our Liberty at 5%. The kit Liberty's gap is the finding of design review R21, printed by the stretch row
+power_dfxtp_1_kit. Its tables come from another extraction, and its D tables hold only D's own window, so it falls
+short by 5% to 6% at activity 0 and by 21% at activity 1. The CLK part agrees within 1% for our Liberty and
+lies 8% (tt) and 14% (ss) under the bench for the kit's.
 
 ## Checks
 
@@ -115,7 +246,10 @@ tests/test_cell_figures.py checks by hand what signoff does not simulate, or com
 grows with the load by +V2/2 per pF on a rise and -V2/2 on a fall, the Q slew at max_capacitance is within
 max_transition, setup plus hold is positive everywhere, ss is slower than tt, and the CLK capacitance is near
 that of its four gates. tests/test_characterise.py tests the characteriser's own judgement (a push-out of 9.9%
-passes and 10.1% fails), its reading of ngspice output, and the choice of leakage copy.
+passes and 10.1% fails), its reading of ngspice output, the choice of leakage copy, the storage nodes of a static
+cell, and that the energy tables follow the convention above and add up to the bench's cycles.
+tests/test_power_bench.py checks OpenSTA's arithmetic against a hand sum on a stand-in Liberty, and
+tests/test_kit_inverter.py the inverter bench's reading.
 
-Not done here: corners other than tt and ss, mismatch, D's internal power split by CLK state (its energy differs
-by CLK phase, and Liberty holds one table), and a second characteriser to compare with.
+Not done here: corners other than tt and ss, mismatch, and a second characteriser of our own cells to compare with.
+The reference run compares the method with the kit's library on its flip-flop only.
