@@ -124,3 +124,19 @@ def test_ngspice_failure_fails(tmp_path):
                               "SIGNOFF_CORNER": "tt_025C_1v80", "SIGNOFF_VDD": "1.8"})
     assert done.returncode == 1, done.stdout + done.stderr
     assert "median_error_pct" not in done.stdout
+
+
+def test_shipped_inverter_lies_near_the_kits_typical_tables(tmp_path):
+    # The kit's tt tables are an independent second figure for the simulated delays, close enough at the median to
+    # show a factor of 2, a lost unit prefix or exchanged edges
+    header = tmp_path / "header.sp"
+    header.write_text(f".lib {KIT.parent.parent / 'libs.tech' / 'combined' / 'sky130.lib.spice'} tt\n"
+                      ".temp 25\n.param vdd=1.8\n")
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    done = command(tmp_path, {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+                              "SIGNOFF_NETLIST": str(KIT / "spice" / "sky130_fd_sc_hd.spice"),
+                              "SIGNOFF_CORNER": "tt_025C_1v80", "SIGNOFF_VDD": "1.8"})
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    assert set(found) == {"rise_median_error_pct", "fall_median_error_pct", "median_error_pct"}
+    assert all(abs(float(value)) < 25 for value in found.values()), found

@@ -19,7 +19,6 @@ CASES = ROOT / "tests" / "cases"
 STANDINS = CASES / "energy_standins.spice"
 OWN = CASES / "power_standin.lib"
 KIT = CASES / "power_standin_kit.lib"
-REPORT = CASES / "power_standin_report.txt"
 CELL = "aglet_tspcff_1"
 VDD = 1.8
 LABELS = ("a0", "a05", "a1")
@@ -106,11 +105,21 @@ def test_clock_part_of_zero_fails():
 
 # READING OPENSTA'S REPORT
 
-def base():
-    return REPORT.read_text()
+@pytest.fixture(scope="module")
+def log(tmp_path_factory):
+    """OpenSTA's log of the stand-in run, which the reading tests then break."""
+    tools()
+    folder = tmp_path_factory.mktemp("report")
+    power.liberty_figures(OWN, CELL, KIT, VDD, 25, folder)
+    return (folder / "sta.log").read_text()
 
 
-def test_report_is_read():
+@pytest.fixture
+def base(log):
+    return lambda: log
+
+
+def test_report_is_read(base):
     found = power.report(base(), "power_standin")
     assert found["a05"]["flop"] == (4.675e-06, 2.43e-07, 6e-09)
     assert found["a1"]["clock_buffer"] == (0.0, 6.48e-07, 0.0)
@@ -138,13 +147,13 @@ BUFFER_A1 = " 0.000000e+00 6.480000e-07 0.000000e+00 6.480000e-07 clock_buffer\n
     ("power bench done\n", ""),                                               # log cut short
     ("linked power_standin", "linked power_standin_kit"),                     # the cell linked elsewhere
 ])
-def test_broken_report_fails(old, new):
+def test_broken_report_fails(base, old, new):
     assert old in base()
     with pytest.raises(Unjudged):
         power.report(base().replace(old, new), "power_standin")
 
 
-def test_activity_of_zero_energy_fails():
+def test_activity_of_zero_energy_fails(base):
     zero = " 0.000000e+00 0.000000e+00 0.000000e+00 0.000000e+00"
     text = base().replace(FLOP_A0, f"{zero} flop\n")
     text = text.replace(" 0.000000e+00 6.480000e-07 0.000000e+00 6.480000e-07 clock_buffer\nactivity a05",

@@ -128,8 +128,8 @@ them it keeps all eight states, and a driven node named at the wrong level stops
 
 ## Run time
 
-`taskset -c 6,7 .venv/bin/python -m aglet.characterise aglet_tspcff_1 sky130_fd_sc_hd__dfxtp_1` on this 8-core
-machine, held to 2 cores, took 207 s for both cells at both corners, in 12 ngspice processes, 2 at a time. Each
+`taskset -c 6,7 .venv/bin/python -m aglet.characterise aglet_tspcff_1 sky130_fd_sc_hd__dfxtp_1` at commit 98b5706
+on this 8-core machine, held to 2 cores, took 207 s for both cells at both corners, in 12 ngspice processes, 2 at a time. Each
 process spends about 10 s loading the models. The delay deck's 5 ps time step, kept for 2 ps accuracy on the
 fastest slews, is most of it, and its 17 CLK edges cost 1.7 times the 10 of the earlier deck. aglet_tspcff_1 alone
 takes 164 s of process time, about 82 s on 2 cores, so eight cells of its size and the reference flip-flop would
@@ -189,9 +189,8 @@ Signed medians by table, our figure against the kit's:
 
 Constraints, whose definitions vary between characterisers, lie 11% (tt) and 15% (ss) from the kit's at the median,
 and the reference check does not judge them. The tt figures come from `signoff run signoff/reference.toml` in
-`make`. The ss figures come from `signoff run --only reference` on a copy of that configuration without its
-`unlike_kit` line, run by hand on the same characterisation (the check prints no ss figure while the corner is
-set aside), and the signed medians were read from models/reference.CORNER.csv of those runs.
+`bash .ci/run` on a clean clone at commit 98b5706, on 2 cores. The ss figures come from `signoff run --only reference` on a copy of that configuration without its
+`unlike_kit` line, run by hand at commit 98b5706 (the check prints no ss figure while the corner is set aside), and the signed medians were read from models/reference.CORNER.csv of those runs.
 
 At tt our tables lie close to the kit's, slightly slow. At ss every table is faster than the kit's, by 3% to 18%.
 signoff's arcs check, which simulates our tables again with the same models and netlist, passes every delay and
@@ -232,8 +231,9 @@ takes its power tables from the last, so the script reads the flip-flop from one
 | sky130_fd_sc_hd__dfxtp_1 | the kit's | tt | 48.70 / 69.74 / 90.72 | 46.25 / 58.91 / 71.58 | 21.1% |
 | sky130_fd_sc_hd__dfxtp_1 | the kit's | ss | 38.50 / 54.92 / 71.27 | 36.35 / 46.45 / 56.54 | 20.7% |
 
-The rows power_tspcff_1 (signoff/aglet.toml) and power_dfxtp_1 (signoff/reference.toml) bound the worst error of
-our Liberty at 5%. The kit Liberty's gap is the finding of design review R21, printed by the stretch row
+The figures come from the command logs of `signoff run signoff/aglet.toml` and `signoff run
+signoff/reference.toml` in `bash .ci/run` on a clean clone at commit 98b5706, on 2 cores. The rows power_tspcff_1
+(signoff/aglet.toml) and power_dfxtp_1 (signoff/reference.toml) bound the worst error of our Liberty at 5%. The kit Liberty's gap is the finding of design review R21, printed by the stretch row
 power_dfxtp_1_kit. Its tables come from another extraction, and its D tables hold only D's own window, so it falls
 short by 5% to 6% at activity 0 and by 21% at activity 1. The CLK part agrees within 1% for our Liberty and
 lies 8% (tt) and 14% (ss) under the bench for the kit's.

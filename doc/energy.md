@@ -69,6 +69,10 @@ In a scratch run of the deck on these stand-ins at 1.8 V (as the tests run it), 
 two stand-in netlists of unequal capacitance in both orders, at a corner supply of 1.6 V, on a run cut
 short and without the shipped netlist, and they give its log reader broken logs.
 
+The bench is also the reference for our Liberty's energy tables. benches/power.py runs this deck and OpenSTA's
+`report_power` on a one-flip-flop netlist in the same signoff run, and the rows power_tspcff_1 and power_dfxtp_1
+bound their difference at 5% (doc/characterisation.md).
+
 ## Results
 
 All figures in this table come from `taskset -c 4-7 signoff run signoff/aglet.toml --only spec` at
