@@ -109,8 +109,8 @@ qn settles at 0.07 V, and no state draws more than 29 pW. A stop that long break
 running figure is the one that applies to a user who keeps the rule. The fault stands in signoff/pending.
 
 A static cell has no floating node, but each latch loop has two stable points in DC, and an operating point
-without help lands in one of them whatever the state asked for. The two copies of a state that differ only in Q
-are then the same circuit and solve to the same point, so one of them must fail. A static cell therefore names
+without help lands in one of them whatever the state asked for. Two states that differ only in Q are then the
+same circuit and solve to the same point, so one of them must fail. A static cell therefore names
 its storage nodes, the nodes of the loop that holds the state, with their levels in each state
 (`storage` in `aglet/characterise/cells.py`). Each gets a `.nodeset` at its level in both copies, and the run
 stops if a storage node settles on the other side of VDD/2 or Q lies more than 10% from its rail.
@@ -129,9 +129,10 @@ them it keeps all eight states, and a driven node named at the wrong level stops
 ## Run time
 
 `taskset -c 6,7 .venv/bin/python -m aglet.characterise aglet_tspcff_1 sky130_fd_sc_hd__dfxtp_1` at commit 98b5706
-on this 8-core machine, held to 2 cores, took 207 s for both cells at both corners, in 12 ngspice processes, 2 at a time. Each
-process spends about 10 s loading the models. The delay deck's 5 ps time step, kept for 2 ps accuracy on the
-fastest slews, is most of it, and its 17 CLK edges cost 1.7 times the 10 of the earlier deck. aglet_tspcff_1 alone
+on this 8-core machine, held to 2 cores, took 207 s for both cells at both corners, in 12 ngspice processes, 2 at a
+time. Each process spends about 10 s loading the models. The delay deck's 5 ps time step, kept for 2 ps accuracy on
+the fastest slews, is most of it, and its 17 CLK edges simulate 87 ns where the earlier deck's 10 simulated 52 ns.
+The characterisation step of the CI run at that commit took 195 s. aglet_tspcff_1 alone
 takes 164 s of process time, about 82 s on 2 cores, so eight cells of its size and the reference flip-flop would
 take about 12.3 minutes on 2 cores, against the plan's 12. That overrun stands in signoff/pending.
 
