@@ -74,14 +74,20 @@ def run(deck, header, netlist, vdd, folder):
     text = [f"{lines[0]}, {folder.name} netlist", f'.include "{header}"', f'.include "{netlist}"', *body,
             f".param vdd={vdd}", ".end"]
     (folder / "run.sp").write_text("\n".join(text) + "\n")
+    return logged(["ngspice", "-b", "run.sp"], folder, "run.log")
+
+
+def logged(command, folder, name):
+    """Run a tool in folder and keep what it printed there under name: its text. A tool that does not start or
+    exits non-zero raises."""
     try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     except OSError as error:
-        raise Unjudged(f"ngspice did not start: {error}") from None
+        raise Unjudged(f"{command[0]} did not start: {error}") from None
     log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
+    (folder / name).write_text(log)
     if done.returncode != 0:
-        raise Unjudged(f"ngspice exited with {done.returncode}; see {folder / 'run.log'}")
+        raise Unjudged(f"{command[0]} exited with {done.returncode}; see {folder / name}")
     return log
 
 

@@ -1,24 +1,21 @@
 import os
 import re
 import statistics
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import energy  # noqa: E402
+import power  # noqa: E402
 from aglet import liberty  # noqa: E402
+from energy import Unjudged  # noqa: E402
 
 CELL = "sky130_fd_sc_hd__inv_1"
 POINTS = range(1, 6)          # the inner five of the kit's seven slews and loads
 EDGE = 2.0                    # ns, input rises; it falls at EDGE + HALF
 HALF = 6.0                    # ns
 DONE = "kit inverter done"
-TROUBLE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted|"
-                     r"singular matrix|iteration limit reached|Unable to open|Undefined parameter")
-
-
-class Unjudged(Exception):
-    pass
 
 
 # KIT TABLES
@@ -29,20 +26,11 @@ def kit_tables(path):
         text = Path(path).read_text()
     except OSError as error:
         raise Unjudged(f"cannot read {path}: {error.strerror}") from None
-    start = text.find(f'cell ("{CELL}")')
-    if start < 0:
-        raise Unjudged(f"{path}: no cell {CELL}")
-    depth, end = 0, text.index("{", start)
-    for end in range(end, len(text)):
-        depth += {"{": 1, "}": -1}.get(text[end], 0)
-        if depth == 0:
-            break
-    else:
-        raise Unjudged(f"{path}: the group of {CELL} does not end")
+    group = power.cell_group(text, CELL, path)
     header = text[:text.find("cell (")]
     templates = "".join(re.findall(r"^\s*lu_table_template\s*\(.*?\n\s*\}\n", header, re.M | re.S))
     wrapped = Path(os.environ.get("SIGNOFF_DIR", ".")) / "kit_inverter.lib"
-    wrapped.write_text(f'library ("kit_inverter") {{\n{templates}{text[start:end + 1]}\n}}\n')
+    wrapped.write_text(f'library ("kit_inverter") {{\n{templates}{group}\n}}\n')
     try:
         tables = liberty.tables(liberty.cell_of(liberty.read(wrapped), CELL))
         return {edge: tables["Y", "combinational", f"cell_{edge}"] for edge in ("rise", "fall")}
@@ -79,7 +67,7 @@ def deck(header, netlist, vdd, tables):
 
 def delays(text):
     """{(edge, i, j): ns} from a run's log; any sign of a broken run, or a delay missing, raises."""
-    if trouble := [line for line in text.splitlines() if TROUBLE.search(line)]:
+    if trouble := [line for line in text.splitlines() if energy.TROUBLE.search(line.strip())]:
         raise Unjudged(f"ngspice reported: {trouble[0].strip()}")
     if DONE not in text:
         raise Unjudged(f"the log ends before '{DONE}'")
@@ -123,12 +111,7 @@ def main(argv):
         tables = kit_tables(library / "lib" / f"sky130_fd_sc_hd__{corner}.lib")
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "inverter.sp").write_text(deck(header, netlist, vdd, tables))
-        done = subprocess.run(["ngspice", "-b", "inverter.sp"], cwd=folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (folder / "inverter.log").write_text(log)
-        if done.returncode != 0:
-            raise Unjudged(f"ngspice exited with {done.returncode}; see {folder / 'inverter.log'}")
-        found = errors(tables, delays(log))
+        found = errors(tables, delays(energy.logged(["ngspice", "-b", "inverter.sp"], folder, "inverter.log")))
     except (OSError, Unjudged) as error:
         print(f"kit_inverter: {error}", file=sys.stderr)
         return 1

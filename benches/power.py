@@ -3,7 +3,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -200,15 +199,7 @@ def liberty_figures(liberty, cell, kit, vdd, temp, folder):
                 f"set clock_fall {CLOCK_FALL}", f"set slew {SLEW}", f"set activities {{{activities}}}",
                 f"set digits {DIGITS}", f"source {{{SCRIPT}}}"]
     (folder / "run.tcl").write_text("\n".join(settings) + "\n")
-    try:
-        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=folder,
-                              capture_output=True, text=True)
-    except OSError as error:
-        raise Unjudged(f"OpenSTA did not start: {error}") from None
-    log = done.stdout + done.stderr
-    (folder / "sta.log").write_text(log)
-    if done.returncode != 0:
-        raise Unjudged(f"OpenSTA exited with {done.returncode}; see {folder / 'sta.log'}")
+    log = energy.logged(["sta", "-no_init", "-no_splash", "-exit", "run.tcl"], folder, "sta.log")
 
     return energies(report(log, library_name(text, liberty))), libraries
 

@@ -43,7 +43,7 @@ def test_liberty_without_the_inverter_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     path = tmp_path / "nokit.lib"
     path.write_text('library ("nokit") {\n  cell ("nokit_inv_1") {\n  }\n}\n')
-    with pytest.raises(kit_inverter.Unjudged, match="no cell sky130_fd_sc_hd__inv_1"):
+    with pytest.raises(kit_inverter.Unjudged, match="defines sky130_fd_sc_hd__inv_1 0 times"):
         kit_inverter.kit_tables(path)
     with pytest.raises(kit_inverter.Unjudged, match="cannot read"):
         kit_inverter.kit_tables(tmp_path / "missing.lib")
@@ -54,7 +54,7 @@ def test_cut_liberty_fails(tmp_path, monkeypatch):
     text = kit_liberty().read_text()
     path = tmp_path / "cut.lib"
     path.write_text(text[:text.index('cell ("sky130_fd_sc_hd__inv_1")') + 2000])
-    with pytest.raises(kit_inverter.Unjudged, match="does not end"):
+    with pytest.raises(kit_inverter.Unjudged, match="is never closed"):
         kit_inverter.kit_tables(path)
 
 

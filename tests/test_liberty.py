@@ -403,3 +403,29 @@ def test_reader_refuses_an_attribute_given_twice(written):
 def test_reader_refuses_a_missing_cell(written):
     with pytest.raises(LibertyError, match="no cell aglet_other_1"):
         liberty.cell_of(liberty.read(written), "aglet_other_1")
+
+
+# ONE LEF FILE FOR EVERY CELL, AND THE LIBRARY'S NAME
+
+def test_area_from_a_lef_file_holding_several_macros(tmp_path):
+    own = (ROOT / "lef" / f"{CELL}.lef").read_text()
+    other = "MACRO aglet_nokit_1\n  SIZE 9.2 BY 5.44 ;\nEND aglet_nokit_1\n"
+    combined = tmp_path / "cells.lef"
+    combined.write_text(other + own)
+    out = tmp_path / "lib" / "reference__tt_025C_1v80.lib"
+    code = liberty.main(["--corner", CORNER, "--out", str(out), "--lef", str(combined), "--prefix", "reference",
+                         str(RESULTS)])
+    assert code == 0
+    library = liberty.read(out)
+    assert library.args == ["reference__tt_025C_1v80"]
+    assert liberty.cell_of(library, CELL).number("area") == pytest.approx(liberty.area_of(ROOT / "lef" / f"{CELL}.lef", CELL))
+    assert liberty.cell_of(library, CELL).number("area") != pytest.approx(9.2 * 5.44)
+
+
+def test_lef_file_without_the_cell_fails(tmp_path, capsys):
+    combined = tmp_path / "cells.lef"
+    combined.write_text("MACRO aglet_nokit_1\n  SIZE 9.2 BY 5.44 ;\nEND aglet_nokit_1\n")
+    code = liberty.main(["--corner", CORNER, "--out", str(tmp_path / "out.lib"), "--lef", str(combined), str(RESULTS)])
+    assert code == 1
+    assert f"no MACRO {CELL}" in capsys.readouterr().err
+    assert not (tmp_path / "out.lib").exists()
