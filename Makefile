@@ -4,16 +4,20 @@ SHELL := /bin/bash
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := aglet_tspcff_1
-CORNERS := tt_025C_1v80 ss_100C_1v60
-TYPICAL := tt_025C_1v80
 CONFIG := signoff/aglet.toml
-# The kit's flip-flop, characterised by our own method and judged against the kit's tables
-KIT_CELLS := sky130_fd_sc_hd__dfxtp_1
+
+# CELLS AND CORNERS
+# One module in aglet/cells for each drawn cell, the corners in aglet/characterise/corners.py, and the kit's
+# flip-flop that the reference run characterises by our own method and judges against the kit's tables
+CELLS := $(shell $(PYTHON) -m aglet.cells)
+CORNERS := $(shell $(PYTHON) -m aglet.characterise.corners)
+TYPICAL := $(firstword $(CORNERS))
+KIT_CELLS := $(shell $(PYTHON) -m aglet.characterise.cells --kit)
+$(if $(and $(CELLS),$(CORNERS),$(KIT_CELLS)),,$(error the cell and corner lists are empty; run make from the project root))
 REFERENCE := signoff/reference.toml
 KIT_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 
-.PHONY: all views roundtrip extract characterise liberty verilog cell signoff reference check test update clean
+.PHONY: all views roundtrip extract characterise liberty verilog inventory cell signoff reference check test update clean
 .PHONY: block-synth block-rtl enable-proof block
 
 all: signoff
@@ -59,6 +63,10 @@ liberty: characterise
 verilog: liberty
 	$(PY) -m aglet.verilog --out build/verilog --lib build/lib/aglet__$(TYPICAL).lib $(CELLS)
 
+# Every drawn cell in every committed view and signoff list, and one set of corners
+inventory:
+	$(PYTHON) -m aglet.inventory
+
 # THE BLOCK
 # Netlist for the flow, with our cells, the kit's clock gates and every instance name kept
 block-synth:
@@ -100,7 +108,7 @@ block: block-rtl enable-proof views
 reference: liberty
 	signoff run $(REFERENCE)
 
-signoff: verilog roundtrip block reference
+signoff: inventory verilog roundtrip block reference
 	signoff run $(CONFIG)
 
 test: extract

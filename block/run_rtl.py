@@ -9,15 +9,16 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "block"))
+sys.path[:0] = [str(ROOT), str(ROOT / "block")]
 
 import model  # noqa: E402
+from aglet.cells import CELLS  # noqa: E402
 
 SEED = 9
 FRAMES = 240  # frame pulses; seed 9 then gives 219 complete frames
 TESTBENCH = ROOT / "block" / "tb" / "deser_tb.v"
 RTL = [ROOT / "block" / "deser.v"]
-OWN_CELLS = [ROOT / "verilog" / "aglet_tspcff_1.v"]
+OWN_CELLS = [ROOT / "verilog" / f"{name}.v" for name in CELLS]
 ERROR = re.compile(r"^.*\b(?:error|fatal)\b.*$", re.M | re.I)
 SUMMARY = re.compile(r"^deser_tb: cycles (\d+) frames (\d+) words (\d+) mismatches (\d+)$", re.M)
 

@@ -10,9 +10,12 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from aglet.characterise.corners import CORNERS  # noqa: E402
+
 SCRIPT = ROOT / "block" / "flow" / "sta.tcl"
 KIT_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
-CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 SLACKS = ("setup_slack", "hold_slack", "shift_gate_setup_slack", "word_gate_setup_slack")
 LIMITS = ("slew_violations", "capacitance_violations")
 FIGURES = (*SLACKS, "period", *LIMITS)

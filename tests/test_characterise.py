@@ -336,7 +336,7 @@ def test_kit_flip_flop_keeps_every_state(tmp_path):
 
 
 def test_node_named_floating_and_storage_is_refused():
-    setup = cells.Flop(floating=cells.tspc_floating, storage=lambda clock, data, output: {"qn": 1})
+    setup = cells.Flop(floating=TSPC.floating, storage=lambda clock, data, output: {"qn": 1})
     with pytest.raises(ngspice.SimulationError, match="qn named both floating and storage"):
         flop.leakage_deck(TT, STATIC_FLOP, setup, "")
 

@@ -4,6 +4,7 @@ from .. import draw, template
 from ..template import HEIGHT, MIDDLE
 
 NAME = "aglet_tspcff_1"
+SUMMARY = "rising-edge D flip-flop, true single-phase clock"
 SITES = 6
 
 # DEVICE WIDTHS (nm), as in cells/aglet_tspcff_1.cdl
@@ -18,6 +19,18 @@ W = {
 CA, CB, CC, CD, CE = 475, 985, 1445, 1905, 2265
 END = draw.END
 EDGE = 235       # diffusion to the nearer rail centre line
+
+
+def floating(clock, data, output):
+    """{node: level} of the nodes that nothing drives in a stable state of the TSPC flip-flop."""
+    if not clock:
+        return {"qn": 1 - output}
+    nodes = {}
+    if not data:
+        nodes["x"] = 1 - output
+    if output or data:
+        nodes["y"] = output
+    return nodes
 
 
 def li(cell, x0, y0, x1, y1):

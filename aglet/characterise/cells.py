@@ -1,24 +1,15 @@
 """What the characteriser must know of each cell: its ports, its index grid, and the nodes that hold its state."""
 
+import sys
 from dataclasses import dataclass, field
+
+from .. import cells as library
 
 FLOP_PORTS = ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q")
 
 
 def none(clock, data, output):
     return {}
-
-
-def tspc_floating(clock, data, output):
-    """{node: level} of the nodes that nothing drives in a stable state of the TSPC flip-flop."""
-    if not clock:
-        return {"qn": 1 - output}
-    floating = {}
-    if not data:
-        floating["x"] = 1 - output
-    if output or data:
-        floating["y"] = output
-    return floating
 
 
 def dfxtp_storage(clock, data, output):
@@ -40,13 +31,25 @@ class Flop:
     ports: tuple = FLOP_PORTS
 
 
-CELLS = {
-    "aglet_tspcff_1": Flop(floating=tspc_floating),
+def drawn(name):
+    """A drawn cell's set-up, from the floating and storage functions of its module in aglet/cells."""
+    module = library.module(name)
+    return Flop(floating=getattr(module, "floating", none), storage=getattr(module, "storage", none))
+
+
+# The kit's cells that the reference run characterises by our own method
+KIT = {
     "sky130_fd_sc_hd__dfxtp_1": Flop(storage=dfxtp_storage),
 }
+
+CELLS = {**{name: drawn(name) for name in library.CELLS}, **KIT}
 
 
 def cell(name):
     if name not in CELLS:
         raise KeyError(f"no characterisation set-up for cell {name!r}; known: {', '.join(CELLS)}")
     return CELLS[name]
+
+
+if __name__ == "__main__":
+    print(" ".join(KIT if sys.argv[1:] == ["--kit"] else CELLS))

@@ -9,9 +9,11 @@ export SYNTH_NETLIST_FILES = $(PROJECT)/build/block/deser_synth.v
 export SDC_FILE = $(BLOCK_FLOW)/deser.sdc
 
 # OUR CELLS
-export ADDITIONAL_LEFS = $(PROJECT)/lef/aglet_site.lef $(PROJECT)/lef/aglet_tspcff_1.lef
+# Every committed cell LEF, with the GDS that make views builds for it
+AGLET_LEFS := $(sort $(wildcard $(PROJECT)/lef/aglet_*_[0-9].lef))
+export ADDITIONAL_LEFS = $(PROJECT)/lef/aglet_site.lef $(AGLET_LEFS)
 export ADDITIONAL_LIBS = $(PROJECT)/lib/aglet__tt_025C_1v80.lib
-export ADDITIONAL_GDS = $(PROJECT)/build/gds/aglet_tspcff_1.gds
+export ADDITIONAL_GDS = $(patsubst $(PROJECT)/lef/%.lef,$(PROJECT)/build/gds/%.gds,$(AGLET_LEFS))
 export ADDITIONAL_SITES = aglet_dbl
 
 # FLOORPLAN

@@ -1,0 +1,3 @@
+from . import CELLS
+
+print(" ".join(CELLS))

@@ -81,7 +81,8 @@ list holds a row.
 
 | path | contents |
 |---|---|
-| aglet/ | geometry core, layer table, .mag and GDS writers, template, cell generators, round trip, LEF, Liberty and Verilog writers |
+| aglet/ | geometry core, layer table, .mag and GDS writers, template, round trip, LEF, Liberty and Verilog writers, and the inventory check |
+| aglet/cells/ | one module per drawn cell: its generator, a one-line summary, and the nodes the characteriser must set |
 | aglet/characterise/ | ngspice decks and their reading, for delay, energy, constraints and leakage |
 | cells/ | hand-written CDL schematics |
 | lef/, lib/, verilog/ | committed views, equal to the rebuilt ones |
@@ -90,3 +91,16 @@ list holds a row.
 | signoff/ | aglet.toml, the locked aglet.limits.toml, reference.toml, pending |
 | tests/ | pytest; tests/cases/ holds inputs we wrote |
 | doc/ | engineering notes and the design review table |
+
+## Adding a cell
+
+The modules in aglet/cells are the list of cells. The Makefile, the flow's
+configuration, the characteriser, the Verilog writer and the testbench all
+take their names from there, and the corners from
+aglet/characterise/corners.py. A new cell needs its module
+(aglet/cells/NAME.py with `generate()`, `SUMMARY` and, for dynamic or static
+storage nodes, `floating` or `storage`), its schematic cells/NAME.cdl, and its
+name in `[library] cells` of signoff/aglet.toml, which signoff reads as
+written. `make update` then writes its LEF, Liberty and Verilog views.
+`make inventory` fails while any view or list lacks a drawn cell, or holds
+one that the registry does not know, or names other corners.
