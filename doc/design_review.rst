@@ -165,7 +165,7 @@ A second reading of the plan gave four more cases. Cases 1 and 3 were run in
 scratch ngspice decks on the netlist that ``signoff extract`` writes for
 ``aglet_tspcff_1``, at tt and 125 C only. Case 2 was run on the schematic and,
 through its bench, on the extracted layout at tt and ss. Case 4 concerns the
-block, which is not built, and was checked by reading the plan.
+block, which was not built at that reading, and was checked by reading the plan.
 
 .. list-table::
    :header-rows: 1

@@ -10,7 +10,7 @@ set_load 0.010 [all_outputs]
 
 # WORD LOAD
 # The output word's clock gate is on only at the last CRC bit and the shift register's is off there, so the
-# shift register never changes on the edge that loads the word. The enable proof (make enable-proof) shows the
-# two enables are never 1 together. OpenSTA cannot see that, and would report the race between the shift
-# register's clock-to-Q and the pulsed latches' transparency as a hold miss.
+# shift register never changes on an edge that loads the word. The enable proof (make enable-proof) shows the
+# two enables are never 1 together. OpenSTA cannot see that, and would time a hold path from each shift register
+# bit to its word bit on an edge where the two are never clocked together.
 set_false_path -hold -from [get_cells -regexp {shift_[0-9]+}] -to [get_cells -regexp {word_[0-9]+}]

@@ -20,9 +20,11 @@ build/characterise/CELL/CORNER/ with `num_threads=1`. A pool of `nproc` workers 
 Inputs are straight ramps whose 20% to 80% time is the slew, so an edge lasts slew / 0.6. Delays are taken at
 50% and slews from 20% to 80%, as in the kit. Liberty has no driver waveform, so signoff drives the same ramp.
 
-The copies of the delay deck share their CLK and D waveforms, so that they share breakpoints. In a scratch run,
-16 copies with edges of their own took 34 times as long as one, because every copy's edges set the time step for
-all. The searches of the constraint deck therefore run one after another on a single copy.
+The copies of the delay deck share their CLK and D waveforms, so that they share breakpoints. The circuit has one
+time axis, so copies with edges of their own would each add their edges' breakpoints and short steps to every
+copy's run, and the cost would grow with the copy count times the edge count rather than with the copy count
+alone. That is an estimate from how the step is chosen, not a timed run. The searches of the constraint deck
+therefore run one after another on a single copy.
 
 | index | points |
 |---|---|
