@@ -19,7 +19,8 @@ export ADDITIONAL_SITES = aglet_dbl
 export DIE_AREA = 0 0 60.72 59.84
 export CORE_AREA = 5.52 5.44 55.20 54.40
 export TAPCELL_TCL = $(BLOCK_FLOW)/tapcell.tcl
-export PDN_TCL = $(BLOCK_FLOW)/pdn.tcl
+# The platform's own PDN_TCL draws the grid.
+export PRE_PDN_TCL = $(BLOCK_FLOW)/pdn_pre.tcl
 export POST_PDN_TCL = $(BLOCK_FLOW)/pdn_post.tcl
 
 # PLACE AND ROUTE
