@@ -146,7 +146,7 @@ block/flow/config.mk. Our cells come from the committed lef/ and lib/ views and 
 | floorplan | die 60.72 by 59.84 um, core from (5.52, 5.44) to (55.20, 54.40) um: 18 unithd rows and 9 aglet_dbl rows over them |
 | rows | `initialize_floorplan -additional_sites aglet_dbl` (ADDITIONAL_SITES). The aglet_dbl rows start at the core's lower edge, so each has VGND at both outer edges and VPWR in the middle, as the unithd rows under it |
 | taps | block/flow/tapcell.tcl sets the aglet_dbl rows aside and runs `tapcell -distance 14` on the unithd rows, which places sky130_fd_sc_hd__tapvpwrvgnd_1 in a checkerboard. Each n-well, shared by a pair of unithd rows, gets a tap every 13.8 um |
-| power grid | block/flow/pdn.tcl sets the aglet_dbl rows aside before the flow's pdngen, so the met1 followpins come from the unithd rows alone (design review R1), and block/flow/pdn_post.tcl puts them back and runs `check_power_grid` on VDD and VSS. Stripes are met4 and met5, as the platform draws them |
+| power grid | the platform's own pdn.tcl (met1 followpins, met4 and met5 stripes). block/flow/pdn_pre.tcl (PRE_PDN_TCL) sets the aglet_dbl rows aside before it runs, so the followpins come from the unithd rows alone (design review R1), and block/flow/pdn_post.tcl puts them back and runs `check_power_grid` on VDD and VSS |
 | ports | not buffered (DONT_BUFFER_PORTS), because port buffers would add 21 cells that switch with every word |
 | seed | OR_SEED = 1 |
 
