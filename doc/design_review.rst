@@ -20,16 +20,16 @@ stands in ``signoff/pending``.
        puts VDD on its upper edge, where the unithd rows carry VSS, so the
        routed block shorts the supplies.
      - high
-     - The block's own ``pdn.tcl`` draws the met1 rails from the unithd rows
-       only.
-     - ``block/flow/pdn.tcl`` sets the aglet_dbl rows aside while the
-       flow's pdngen draws the followpins, and ``block/flow/pdn_post.tcl``
-       restores them and runs ``check_power_grid``, which ``make block``
-       runs again on the routed database. signoff's routed check passes
-       LVS of the block (``signoff run signoff/aglet.toml``). A probe run
-       of the flow with the platform's own pdn.tcl, on a floorplan of this
-       block with aglet_dbl rows from y = 5.44 um, put VDD on met1 at
-       y = 10.88 um, a unithd VSS edge.
+     - The met1 rails are drawn from the unithd rows only.
+     - ``block/flow/pdn_pre.tcl`` (the flow's PRE_PDN_TCL) sets the
+       aglet_dbl rows aside while the platform's own pdn.tcl and pdngen draw
+       the followpins, and ``block/flow/pdn_post.tcl`` restores them and
+       runs ``check_power_grid``, which ``make block`` runs again on the
+       routed database. signoff's routed check passes LVS of the block
+       (``signoff run signoff/aglet.toml``). Without the hook, followpins
+       would take the first aglet_dbl row's upper edge at y = 10.88 um as a
+       VDD rail, where the unithd rows put VSS. That follows from the row
+       geometry and is not a committed run.
    * - R2
      - Comparing Magic types in the round trip fails a correct cell, because
        Magic keeps one type per point and splits metal1 around each viali.
