@@ -16,9 +16,10 @@ FAULT = ROOT / "tests" / "faults" / "enable_off_by_one.patch"
 
 
 def project_copy(folder, patch=None):
-    """The files that synthesis and the proof read, copied; the patch applied if given."""
+    """The files that synthesis and the proof read, with the cell registry that the Makefile reads, copied; the
+    patch applied if given."""
     folder.mkdir(parents=True)
-    for name in ("block", "lib"):
+    for name in ("aglet", "block", "lib"):
         shutil.copytree(ROOT / name, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copy(ROOT / "Makefile", folder)
     if patch:
