@@ -8,8 +8,10 @@ VGND vgnd 0 0
 
 * TIME POINTS
 * VTICK puts a breakpoint every 10 ps from 9.5 to 11 ns, around the capturing edge R2, so that time
-* steps there stay at 10 ps in every run while the stalls take long ones. Steps of 50 ps moved the
-* rising setup limit by 14 ps.
+* steps there stay at 10 ps in every run while the stalls take long ones. Near the rising setup limit
+* CLK to Q grows by about 1 ps per ps of setup lost (the setup trials at tt, 125 C), so an error that
+* the step puts into CLK to Q moves that limit by about as much. 10 ps is a judgement, and no
+* committed run compares it with another step.
 VTICK tick 0 PULSE(0 1m 9.5n 10p 10p 10p 40p 38)
 RTICK tick 0 1k
 
