@@ -207,21 +207,35 @@ built yet.
 
 ## Clock stops
 
-S is the least safe_us of the retention benches of the TSPC cells in the block, at 125 C, over the corners that
-run. The specification asks each cell to hold for at least 1 us. Only aglet_tspcff_1 is drawn so far.
+S is the least safe_us of the retention benches of the TSPC cells in the block, at 125 C, over tt, ss and ff. The
+specification asks each cell to hold for at least 1 us. Only aglet_tspcff_1 is drawn so far.
 
-| corner (at 125 C) | safe_us of aglet_tspcff_1 | worst case |
-|---|---|---|
-| tt_025C_1v80 | 40.31 us | CLK high, Q at 1, D fell just after the last edge |
-| ss_100C_1v60 | 155.37 us | the same |
+| corner (at 125 C) | safe_us of aglet_tspcff_1 | first failing stall | worst case | kept (1 us) |
+|---|---|---|---|---|
+| tt_025C_1v80 | 40.31 us | 41.41 us | CLK high, Q at 1, D fell just after the last edge | 1 |
+| ss_100C_1v60 | 155.37 us | 159.62 us | the same | 1 |
+| ff_100C_1v95 | 4.07 us | 4.18 us | the same | 1 |
 
-The figures come from the bench retention_tspcff_1 in `signoff sim signoff/aglet.toml retention_tspcff_1 --corner
-CORNER --at temp=125` (doc/tspcff_1_retention.md). So S is 40.31 us for now, and a stop may last at most S less 8
-clock periods. With CLK low the weakest case (Q at 0) held for 273.83 us at tt. These figures are for a single
-cell. The counter's aglet_tspcffr_1 and the other dynamic cells will bring their own.
+Each figure comes from the bench retention_tspcff_1 on the extracted cell at commit 116c8db, run on one core:
 
-The ff corner leaks most and has not run, so S is stated from tt and ss only, and the ff figure stands in
-signoff/pending. A clock slower than 1 / (2 S) breaks the rule in every period.
+    signoff sim signoff/aglet.toml retention_tspcff_1 --corner tt_025C_1v80 --at temp=125
+    signoff sim signoff/aglet.toml retention_tspcff_1 --corner ss_100C_1v60 --at temp=125
+    signoff sim signoff/fast.toml retention_tspcff_1 --corner ff_100C_1v95 --at temp=125
+
+signoff/fast.toml holds the ff corner for this bench alone, because CI characterises only tt and ss. The cases and
+the per-case figures are in doc/tspcff_1_retention.md.
+
+S is therefore 4.07 us, set by ff, where the devices leak most. This is a tenth of the tt figure.
+
+- A stop, high or low, may last at most S less 8 clock periods, which is 3.99 us with the 10 ns clock.
+- With no stop at all, the 8 gated periods must still fit within S, so the clock period may be at most S / 8
+  (509 ns).
+- A clock slower than 1 / (2 S), which is 123 kHz, breaks the rule in every period, because each phase is then a
+  stop longer than S.
+
+With CLK low the weakest case at ff has Q at 1 (21.09 us), whereas at tt and ss it has Q at 0 (273.83 and
+305.04 us). These figures are for a single cell. The counter's aglet_tspcffr_1 and the other dynamic cells will
+bring their own.
 
 ## Rules from the reviews
 

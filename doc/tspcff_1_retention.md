@@ -67,47 +67,65 @@ before CLK passes, and ten more runs bisect between them, for D rising and falli
 delay has grown by no more than 10% over the reference. The limit is the least setup time that
 passed, from D at 50% to CLK at 50%.
 
+Time steps around the capturing edge are held at 10 ps by a train of breakpoints. In the tt run
+below, the rising trials at 15.63, 7.81 and 5.86 ps gave CLK to Q of 163.03, 169.47 and 171.73 ps,
+so near the limit CLK to Q grows by about 1 ps per ps of setup lost. An error that the step puts into
+CLK to Q therefore moves the limit by about as much. The 10 ps step is a judgement on that basis, and
+no committed run compares it with another step.
+
 ## Results
 
-Both corners ran at 125 C on the extracted netlist with
+The three corners ran at 125 C on the extracted netlist at commit 116c8db, one after another on one core, with
 
     signoff sim signoff/aglet.toml retention_tspcff_1 --corner tt_025C_1v80 --at temp=125
     signoff sim signoff/aglet.toml retention_tspcff_1 --corner ss_100C_1v60 --at temp=125
+    signoff sim signoff/fast.toml retention_tspcff_1 --corner ff_100C_1v95 --at temp=125
 
-(the rows' `at = {temp = [125]}` sets 125 C without `--at` as well).
+(the rows' `at = {temp = [125]}` sets 125 C without `--at` as well). signoff/fast.toml adds the ff corner at
+1.95 V for this bench, with the same cell and bench entry as signoff/aglet.toml, whose corners stay tt and ss.
 
-| figure | tt_025C_1v80 | ss_100C_1v60 |
-|---|---|---|
-| kept | 1 | 1 |
-| safe_us | 40.31 | 155.37 |
-| worst case | high_q1_changed, fails at 41.41 us | high_q1_changed, fails at 159.62 us |
-| setup limit, D rising (ps) | 7.81 | 7.81 |
-| setup limit, D falling (ps) | 210.94 | 367.19 |
-| reference CLK to Q, rise / fall (ps) | 155.68 / 184.01 | 252.16 / 297.96 |
-| wall time of the run | 139 s | 132 s |
+| figure | tt_025C_1v80 | ss_100C_1v60 | ff_100C_1v95 |
+|---|---|---|---|
+| kept | 1 | 1 | 1 |
+| safe_us | 40.31 | 155.37 | 4.07 |
+| worst case | high_q1_changed, fails at 41.41 us | high_q1_changed, fails at 159.62 us | high_q1_changed, fails at 4.18 us |
+| setup limit, D rising (ps) | 7.81 | 7.81 | 3.91 |
+| setup limit, D falling (ps) | 210.94 | 367.19 | 148.44 |
+| reference CLK to Q, rise / fall (ps) | 155.68 / 184.01 | 252.16 / 297.96 | 112.1 / 131.66 |
+| wall time of the run | 68 s | 58 s | 70 s |
 
 Longest stall that held, in us (1000 is the cap):
 
-| case | tt_025C_1v80 | ss_100C_1v60 |
-|---|---|---|
-| high_q0_held | 1000 | 1000 |
-| high_q0_changed | 482.6 | 922.24 |
-| high_q0_setup | 1000 | 1000 |
-| high_q1_held | 1000 | 1000 |
-| high_q1_changed | 40.31 | 155.37 |
-| high_q1_setup | 1000 | 1000 |
-| low_q0_held | 273.83 | 305.04 |
-| low_q0_changed | 281.32 | 313.39 |
-| low_q0_setup | 273.83 | 305.04 |
-| low_q1_held, low_q1_changed, low_q1_setup | 1000 | 1000 |
+| case | tt_025C_1v80 | ss_100C_1v60 | ff_100C_1v95 |
+|---|---|---|---|
+| high_q0_held | 1000 | 1000 | 1000 |
+| high_q0_changed | 482.6 | 922.24 | 24.8 |
+| high_q0_setup | 1000 | 1000 | 1000 |
+| high_q1_held | 1000 | 1000 | 1000 |
+| high_q1_changed | 40.31 | 155.37 | 4.07 |
+| high_q1_setup | 1000 | 1000 | 1000 |
+| low_q0_held | 273.83 | 305.04 | 1000 |
+| low_q0_changed | 281.32 | 313.39 | 1000 |
+| low_q0_setup | 273.83 | 305.04 | 1000 |
+| low_q1_held | 1000 | 1000 | 23.5 |
+| low_q1_changed | 1000 | 1000 | 24.14 |
+| low_q1_setup | 1000 | 1000 | 21.09 |
 
-`signoff run signoff/aglet.toml --only spec` gave the same figures: row retention_tspcff_1 passed
-with 1 at both corners, and retention_tspcff_1_interval read 40.31 to 155.37 us.
+The tt and ss figures are the same as those of the earlier runs on this bench. An earlier
+`signoff run signoff/aglet.toml --only spec` also gave them: row retention_tspcff_1 passed with 1 at
+both corners, and retention_tspcff_1_interval read 40.31 to 155.37 us. At ff, `signoff sim` reports
+row retention_tspcff_1 met with 1, and retention_tspcff_1_interval measured at 4.07 us.
 
 The worst case holds Q = 1 with CLK high while D falls just after R2. x then floats low and y floats
 high. D's fall pulls x about 0.09 V below ground, and leakage then charges x upwards. As x rises,
 Xn_x leaks more and discharges y. With D held at 1, Xn_d keeps x at ground and the same state holds to
-the cap. ss lasts longer than tt, as its higher thresholds leak less.
+the cap. ss lasts longer than tt, as its higher thresholds leak less, and ff, with the lowest
+thresholds and 1.95 V, lasts a tenth as long as tt. At ff the worst case fails the same way, with y
+crossing VDD/2 first.
+
+With CLK low, tt and ss lose the cases with Q at 0 (qn floating high) first and keep those with Q at 1
+to the cap. ff reverses this: the cases with qn floating low hold for only 21.09 to 24.14 us, and
+those with qn floating high hold to the cap.
 
 ## C dV / I on the worst case
 
@@ -131,5 +149,6 @@ The test fails outside a factor of 2.
 
 ## Not done here
 
-The ff corner, which leaks most, was not run, so the least safe interval above comes from tt and ss
-only. Mismatch, other slews and loads, and the schematic were not run through this bench.
+The ff run is not part of CI and has no Liberty. ff_n40C_1v95 would repeat it exactly, because the
+bench sets 125 C whatever the corner's own temperature. Mismatch, other slews and loads, and the schematic were not run
+through this bench.
