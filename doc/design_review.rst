@@ -97,8 +97,8 @@ stands in ``signoff/pending``.
      - Stall cases with D changed just after the last edge, and a C dV / I
        check on the worst case.
      - ``benches/retention_tspcff_1.sp`` changes D just after the last edge
-       in both CLK phases, and that case is the worst: 40.31 us at tt and
-       155.37 us at ss, 125 C. ``tests/test_retention_bench.py`` compares it
+       in both CLK phases, and that case is the worst: 40.31 us at tt,
+       155.37 us at ss and 4.07 us at ff, 125 C. ``tests/test_retention_bench.py`` compares it
        with C dV / I at tt (35.0 us, a ratio of 1.15).
    * - R9
      - The output word, ``word_valid`` and ``crc_ok`` had no reset, so Icarus
@@ -185,7 +185,8 @@ block, which was not built at that reading, and was checked by reading the plan.
        after the edge), and 273.83 us at tt with CLK low and Q at 0.
      - ``doc/deser.md`` states the rule of the plan's port table (a stop
        plus the 8 gated periods within S, and rst_n before the first rising
-       edge after a longer stop) with S from that bench. The counter still
+       edge after a longer stop) with S from that bench, now 4.07 us, set by
+       the ff corner, where a 10 us stop does break it. The counter still
        runs on ``sky130_fd_sc_hd__dfrtp_1`` stand-ins, because
        ``aglet_tspcffr_1`` is not drawn, and that cell stands in
        ``signoff/pending``.
@@ -275,10 +276,10 @@ The design review records five findings against it.
        which the shift register's clock is already held low, and the interval
        was taken at tt and ss although ff leaks most.
      - medium
-     - A stop plus the 8 gated periods must fit within S, the least safe
-       interval at 125 C, stated from tt and ss with that caveat.
-     - ``doc/deser.md`` states the rule with S = 40.31 us from the retention
-       bench at tt and ss. The ff figure stands in ``signoff/pending``.
+     - A stop plus the 8.5 periods for which the gated clock stays low must
+       fit within S, the least safe interval at 125 C over tt, ss and ff.
+     - ``doc/deser.md`` states the rule with S = 4.07 us, set by ff through
+       ``signoff/fast.toml``, beside 40.31 us at tt and 155.37 us at ss.
    * - R18
      - After an overlong stop the rule asked for ``rst_n`` only before the
        next frame, so a drifted status bit could be sampled on the first edge

@@ -9,7 +9,7 @@ that run on it, and its placement, routing and timing.
 
 | port | dir | width | meaning |
 |---|---|---|---|
-| clk | in | 1 | bit clock, rising edge. A stop, high or low, plus the 8 periods for which the shift register's clock is gated off must fit within S, the least safe interval of the dynamic cells in the block at 125 C. The outputs mean nothing during a longer stop, and rst_n must be asserted before the first rising edge after it. |
+| clk | in | 1 | bit clock, rising edge. A stop, high or low, plus the 8.5 periods for which the shift register's gated clock stays low (from its fall after the last data bit's edge to the ninth edge) must fit within S, the least safe interval of the dynamic cells in the block at 125 C. The outputs mean nothing during a longer stop, and rst_n must be asserted before the first rising edge after it. |
 | rst_n | in | 1 | asynchronous reset, active low |
 | sdi | in | 1 | serial data |
 | frame | in | 1 | high with the first bit of a frame |
@@ -227,9 +227,10 @@ the per-case figures are in doc/tspcff_1_retention.md.
 
 S is therefore 4.07 us, set by ff, where the devices leak most. This is a tenth of the tt figure.
 
-- A stop, high or low, may last at most S less 8 clock periods, which is 3.99 us with the 10 ns clock.
-- With no stop at all, the 8 gated periods must still fit within S, so the clock period may be at most S / 8
-  (509 ns).
+- A stop, high or low, may last at most S less 8.5 clock periods, which is 3.985 us with the 10 ns clock.
+- With no stop at all, the 8.5 gated periods must still fit within S, so the clock period may be at most S / 8.5
+  (479 ns). The gated clock is low through them, and the CLK-low figures are the higher ones at every corner, so
+  taking S for them errs on the safe side.
 - A clock slower than 1 / (2 S), which is 123 kHz, breaks the rule in every period, because each phase is then a
   stop longer than S.
 
