@@ -180,11 +180,11 @@ block, which was not built at that reading, and was checked by reading the plan.
        gives no limit on stopping clk. A 10 us stop could let the counter or
        ``crc_ok`` drift, and the block could load ``word`` with no frame sent.
      - Holds for the plan: the limit is real, though longer than 10 us for
-       ``aglet_tspcff_1``. Its retention bench at 125 C holds 40.31 us at tt
+       ``aglet_tspcff_1`` at tt and ss. Its retention bench at 125 C holds 40.31 us at tt
        and 155.37 us at ss in its worst case (CLK high, Q at 1, D changed just
        after the edge), and 273.83 us at tt with CLK low and Q at 0.
      - ``doc/deser.md`` states the rule of the plan's port table (a stop
-       plus the 8 gated periods within S, and rst_n before the first rising
+       plus the 8.5 gated periods within S, and rst_n before the first rising
        edge after a longer stop) with S from that bench, now 4.07 us, set by
        the ff corner, where a 10 us stop does break it. The counter still
        runs on ``sky130_fd_sc_hd__dfrtp_1`` stand-ins, because
