@@ -48,16 +48,28 @@ def frame_bits(data, crc=None):
     return data_bits + to_bits(crc8(data_bits) if crc is None else crc, CRC_BITS)
 
 
+def one_bit_remainders():
+    """(error, remainder) pairs, by remainder: each CRC byte error that leaves exactly one bit set in the
+    register after a whole frame. The CRC is linear, so the remainder is the same for any data, and a frame of
+    data 0 (whose CRC is 0) with the error as its CRC byte gives it."""
+    pairs = []
+    for error in range(1, 1 << CRC_BITS):
+        remainder = crc8(frame_bits(0, error))
+        if remainder & (remainder - 1) == 0:
+            pairs.append((error, remainder))
+    return sorted(pairs, key=lambda pair: pair[1])
+
+
 # EXPECTED OUTPUTS
 
 def trace(stream):
     """Clock-gate enables and outputs expected in each cycle of a stream of (rst_n, frame, sdi) rows.
 
     Row i holds the inputs that rising edge i samples. Its enables are (shift_enable, word_enable) as latched for
-    edge i. Its outputs are (word_valid, crc_ok, word) as seen just before edge i + 1. None marks an undefined value.
-    The testbench applies row i + 1 before it samples the outputs of row i, so a reset asserted in row i + 1 already
-    shows in them. Until the first reset every value is undefined. A reset clears word_valid and crc_ok, which sit on
-    reset flip-flops, and leaves word as it was, undefined until the first word_valid.
+    edge i. Its outputs are (word_valid, crc_ok, word) from the time row i + 1 is applied until edge i + 1, which
+    the testbench compares in both halves of that period. None marks an undefined value. A reset asserted in row
+    i + 1 already shows in them. Until the first reset every value is undefined. A reset clears word_valid and
+    crc_ok, which sit on reset flip-flops, and leaves word as it was, undefined until the first word_valid.
     """
     enables, outputs = [], []
     known = False
@@ -131,10 +143,12 @@ class Stream:
     def data(self):
         return self.rng.getrandbits(DATA_BITS)
 
-    def whole(self, kind="good"):
+    def whole(self, kind="good", error=0):
         data = self.data()
         bits = frame_bits(data)
-        if kind == "bad_data":
+        if kind == "one_bit_remainder":
+            bits = frame_bits(data, crc8(bits[:DATA_BITS]) ^ error)
+        elif kind == "bad_data":
             flip = self.rng.randrange(DATA_BITS)
             bits[flip] ^= 1
         elif kind == "bad_crc":
@@ -152,13 +166,17 @@ class Stream:
 
 def stream(seed, frames=200):
     """A seeded stream of at least `frames` frame pulses: good and bad frames, back-to-back frames, idle gaps,
-    frames cut in the data and in the CRC bits, frame on the last CRC bit, and resets in mid-frame."""
+    frames cut in the data and in the CRC bits, frame on the last CRC bit, and resets in mid-frame. It also holds
+    one frame for each CRC byte error that leaves a remainder with one bit set, which no single flipped bit does,
+    so that a crc_ok that ignores one remainder bit is caught."""
     rng = random.Random(seed)
     share = lambda part: max(1, frames // part)
+    remainder_errors = [error for error, _ in one_bit_remainders()]
     events = (["good"] * share(2) + ["bad_data"] * share(10) + ["bad_crc"] * share(10)
               + ["back_to_back"] * share(25) + ["cut_data"] * share(20) + ["cut_crc"] * share(20)
               + ["frame_on_last"] * share(25) + ["reset"] * share(25)
-              + ["gap"] * share(4) + ["long_gap"] * share(10))
+              + ["gap"] * share(4) + ["long_gap"] * share(10)
+              + ["one_bit_remainder"] * len(remainder_errors))
     rng.shuffle(events)
 
     out = Stream(rng)
@@ -168,6 +186,8 @@ def stream(seed, frames=200):
     for event in events:
         if event in ("good", "bad_data", "bad_crc"):
             out.whole(event)
+        elif event == "one_bit_remainder":
+            out.whole(event, remainder_errors.pop(0))
         elif event == "back_to_back":
             out.whole()
             out.events.append("back_to_back")

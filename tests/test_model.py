@@ -49,6 +49,33 @@ def test_crc_check_value():
     assert model.crc8(bits) == 0xF4
 
 
+def test_one_bit_remainders():
+    pairs = model.one_bit_remainders()
+    assert [remainder for _, remainder in pairs] == [1 << bit for bit in range(8)]
+    errors = [error for error, _ in pairs]
+    assert len(set(errors)) == 8 and 0 not in errors
+    for data in (0x0000, GOOD, 0xBEEF, 0xFFFF):
+        right = model.crc8(model.to_bits(data, 16))
+        for error, remainder in pairs:
+            assert model.crc8(model.frame_bits(data, right ^ error)) == remainder
+
+
+def test_no_flipped_bit_leaves_a_one_bit_remainder():
+    for data in (0x0000, GOOD, 0xBEEF, 0xFFFF):
+        for flip in range(24):
+            bits = model.frame_bits(data)
+            bits[flip] ^= 1
+            remainder = model.crc8(bits)
+            assert remainder & (remainder - 1), (data, flip)
+
+
+def test_every_other_error_byte_leaves_more_than_one_bit():
+    pairs = dict(model.one_bit_remainders())
+    for error in range(1, 256):
+        remainder = model.crc8(model.to_bits(error, 8))
+        assert (remainder & (remainder - 1) == 0) == (error in pairs), error
+
+
 # EXPECTED OUTPUTS
 
 def test_good_frame_sets_word_on_its_last_bit():
@@ -192,6 +219,36 @@ def test_stream_contents():
                 mid_frame_resets += 1
                 break
     assert mid_frame_resets >= 5
+
+
+def complete_frames(rows):
+    """(start, 24 bits) of every frame that runs its 24 bits with rst_n high and no new frame."""
+    frames = []
+    for start in frame_cycles(rows):
+        body = rows[start:start + 24]
+        if len(body) == 24 and all(rst_n and not frame for rst_n, frame, _ in body[1:]):
+            frames.append((start, [sdi for _, _, sdi in body]))
+    return frames
+
+
+@pytest.mark.parametrize("seed, frames", [(9, 240), (9, 200), (5, 20)])
+def test_stream_holds_every_one_bit_remainder(seed, frames):
+    rows = model.stream(seed, frames).rows
+    outputs = model.expect(rows)
+    found = {}
+    for start, bits in complete_frames(rows):
+        error = model.crc8(bits[:16]) ^ model.to_int(bits[16:])
+        found.setdefault(error, []).append(start + 23)
+    for error, _ in model.one_bit_remainders():
+        assert len(found.get(error, [])) == 1, hex(error)
+        assert outputs[found[error][0]][:2] == (1, 0)
+
+
+def test_default_stream_counts():
+    rows = model.stream(9, 240).rows
+    counts = model.count(rows, model.expect(rows))
+    assert counts == {"cycles": 6784, "frames": 269, "words": 227}
+    assert len(complete_frames(rows)) == 227
 
 
 def test_same_seed_same_stream():
