@@ -14,12 +14,13 @@ sys.path.insert(0, str(ROOT / "block"))
 import model  # noqa: E402
 
 SEED = 9
-FRAMES = 240  # frame pulses; seed 9 then gives 219 complete frames
+FRAMES = 240  # least frame pulses; seed 9 then gives 269, of which 227 complete frames
 TESTBENCH = ROOT / "block" / "tb" / "deser_tb.v"
 RTL = [ROOT / "block" / "deser.v"]
 OWN_CELLS = [ROOT / "verilog" / "aglet_tspcff_1.v"]
 ERROR = re.compile(r"^.*\b(?:error|fatal)\b.*$", re.M | re.I)
 SUMMARY = re.compile(r"^deser_tb: cycles (\d+) frames (\d+) words (\d+) mismatches (\d+)$", re.M)
+MISMATCH = re.compile(r"^deser_tb: (cycle \d+.*)$", re.M)
 
 
 class RunError(Exception):
@@ -66,11 +67,11 @@ def compile_bench(out, sources, gate_level=False, sdf=None, period_ns=None):
     return out / "deser_tb.vvp"
 
 
-def simulate(out, program, vectors):
+def simulate(out, program, vectors, plusargs=()):
     """vvp run; returns its whole output, also kept in sim.log."""
     if not shutil.which("vvp"):
         raise RunError("vvp is not on PATH")
-    done = subprocess.run(["vvp", "-n", str(program), f"+vectors={Path(vectors).resolve()}"], cwd=out,
+    done = subprocess.run(["vvp", "-n", str(program), f"+vectors={Path(vectors).resolve()}", *plusargs], cwd=out,
                           capture_output=True, text=True)
     output = done.stdout + done.stderr
     (out / "sim.log").write_text(output)
@@ -90,7 +91,9 @@ def judge(output, counts):
     cycles, frames, words, mismatches = map(int, found[0])
     summary = {"cycles": cycles, "frames": frames, "words": words, "mismatches": mismatches}
     if mismatches:
-        raise RunError(f"{mismatches} mismatches against the model")
+        first = MISMATCH.search(output)
+        raise RunError(f"{mismatches} mismatches against the model"
+                       + (f", the first: {first.group(1)}" if first else ""))
     for key in ("cycles", "frames", "words"):
         if summary[key] != counts[key]:
             raise RunError(f"the testbench counted {summary[key]} {key}, the model {counts[key]}")

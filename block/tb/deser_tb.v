@@ -109,18 +109,29 @@ module deser_tb;
         end
     endtask
 
-    task check(input integer cycle);
-        reg [17:0] got;
+    // One line per differing signal, so that the runner's first line names it
+    task check(input integer cycle, input integer first_half);
+        reg [17:0] got, want;
+        reg [8 * 6 - 1:0] half;
         begin
             got = {word_valid, crc_ok, word};
-            if (word_valid === 1'b1)
+            want = expected[cycle];
+            half = first_half ? "first" : "second";
+            if (!first_half && word_valid === 1'b1)
                 words = words + 1;
-            if (differs(expected[cycle], got)) begin
+            if (differs(want, got)) begin
                 mismatches = mismatches + 1;
-                if (mismatches <= 10)
-                    $display("deser_tb: cycle %0d: word_valid crc_ok word %b %b %h, expected %b %b %h",
-                             cycle, got[17], got[16], got[15:0], expected[cycle][17], expected[cycle][16],
-                             expected[cycle][15:0]);
+                if (mismatches <= 10) begin
+                    if (differs({want[17], 17'bx}, got))
+                        $display("deser_tb: cycle %0d, %0s half: word_valid %b, expected %b", cycle, half,
+                                 got[17], want[17]);
+                    if (differs({1'bx, want[16], 16'bx}, got))
+                        $display("deser_tb: cycle %0d, %0s half: crc_ok %b, expected %b", cycle, half,
+                                 got[16], want[16]);
+                    if (differs({2'bx, want[15:0]}, got))
+                        $display("deser_tb: cycle %0d, %0s half: word %h, expected %h", cycle, half,
+                                 got[15:0], want[15:0]);
+                end
             end
         end
     endtask
@@ -135,21 +146,30 @@ module deser_tb;
 
     // STIMULUS
     // Row c is applied input_ns after edge c - 1, and its enables are compared sample_ns before edge c. The
-    // outputs after edge c are compared sample_ns before edge c + 1. Both default to the input and output delays
-    // of block/flow/deser.sdc, because the routed block's clock tree delays its flip-flops' edges by up to
-    // 1.3 ns at ss, and an input that changed sooner would be taken by the edge before.
-    real period_ns, input_ns, sample_ns;
+    // outputs after edge c are compared settle_ns after it and again sample_ns before edge c + 1, so that one
+    // that changes on the falling edge between them is seen. input_ns and sample_ns default to the input and
+    // output delays of block/flow/deser.sdc, because the routed block's clock tree delays its flip-flops' edges
+    // by up to 1.3 ns at ss, and an input that changed sooner would be taken by the edge before.
+    //
+    // settle_ns must come after input_ns, because rst_n clears word_valid and crc_ok at once and the model's
+    // outputs for row c already show a reset in row c + 1. Its default leaves over 1 ns after the routed
+    // block's outputs settle at ss, from the edge or from a reset, and 1 ns before the falling edge.
+    real period_ns, input_ns, settle_ns, sample_ns;
     integer cycle;
 
     initial begin
         period_ns = `PERIOD_NS;
         input_ns = 2.0;
+        settle_ns = 4.0;
         sample_ns = 2.0;
         if ($value$plusargs("period_ns=%f", period_ns)) ;
         if ($value$plusargs("input_ns=%f", input_ns)) ;
+        if ($value$plusargs("settle_ns=%f", settle_ns)) ;
         if ($value$plusargs("sample_ns=%f", sample_ns)) ;
         if (input_ns <= 0.0 || sample_ns <= 0.0 || input_ns >= period_ns / 2 || sample_ns >= period_ns / 2)
             $fatal(1, "deser_tb: input_ns and sample_ns must lie within the first and last half period");
+        if (settle_ns <= input_ns || settle_ns >= period_ns / 2)
+            $fatal(1, "deser_tb: settle_ns must lie after input_ns and within the first half period");
         load;
 `ifdef GATE_LEVEL
         $display("deser_tb: gate-level netlist, clock period %0.3f ns", period_ns);
@@ -158,18 +178,19 @@ module deser_tb;
 `endif
 
         #(input_ns) apply(0);
+        #(period_ns / 2 - input_ns);
         for (cycle = 0; cycle < cycles; cycle = cycle + 1) begin
-            #(period_ns / 2 - input_ns) clk = 1'b0;
             #(period_ns / 2 - sample_ns) begin
                 check_gates(cycle);
                 if (cycle > 0)
-                    check(cycle - 1);
+                    check(cycle - 1, 0);
             end
             #(sample_ns) clk = 1'b1;
             #(input_ns) if (cycle + 1 < cycles) apply(cycle + 1);
+            #(settle_ns - input_ns) check(cycle, 1);
+            #(period_ns / 2 - settle_ns) clk = 1'b0;
         end
-        #(period_ns / 2 - input_ns) clk = 1'b0;
-        #(period_ns / 2 - sample_ns) check(cycles - 1);
+        #(period_ns / 2 - sample_ns) check(cycles - 1, 0);
 
         $display("deser_tb: cycles %0d frames %0d words %0d mismatches %0d", cycles, frames, words, mismatches);
         $finish;
