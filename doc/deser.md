@@ -81,6 +81,16 @@ frames cut by a new `frame` in the data bits and in the CRC bits, `frame` on the
 cycles in mid-frame. It begins with a reset. Before the first reset every value is undefined. A reset sets
 word_valid and crc_ok to 0 and keeps word, which is undefined until the first word_valid.
 
+The stream also holds one frame for each CRC byte error that leaves a remainder with exactly one bit set. The CRC is
+linear, so the remainder of a frame whose CRC byte differs from the right one by an error byte e is the CRC of e
+alone, whatever the data. No single flipped bit of a 24-bit frame leaves a one-bit remainder, so without these
+frames a crc_ok that ignored one remainder bit would pass. The model finds the eight errors with its own crc8 over
+the 255 non-zero error bytes (`model.one_bit_remainders()`):
+
+| remainder | 0x01 | 0x02 | 0x04 | 0x08 | 0x10 | 0x20 | 0x40 | 0x80 |
+|---|---|---|---|---|---|---|---|---|
+| CRC byte error | 0xD9 | 0xB5 | 0x6D | 0xDA | 0xB3 | 0x61 | 0xC2 | 0x83 |
+
 The vector file has three comment lines, the first naming the generator and its arguments and the second giving the
 counts of cycles, frames and words. Then each line is one cycle i:
 
@@ -92,23 +102,51 @@ counts of cycles, frames and words. Then each line is one cycle i:
 
 An `x` marks a value that the model leaves undefined, and that cycle's value is not compared. The testbench
 (block/tb/deser_tb.v) applies the inputs of cycle i 2 ns after edge i - 1. It compares the enables of cycle i, read
-at the GATE pins of the two clock gates, 2 ns before edge i, and the outputs of cycle i 2 ns before edge i + 1. A
-difference, or an X or Z where the model gives a value, counts as a mismatch. Because rst_n is asynchronous, a reset
-in cycle i + 1 already shows in the outputs compared for cycle i, and the model marks them so. The clock period is
-10 ns unless `+period_ns=` or the define PERIOD_NS sets it. `+input_ns=` and `+sample_ns=` move the two points within
-their half periods. The testbench ends with one line:
+at the GATE pins of the two clock gates, 2 ns before edge i. The outputs of cycle i are compared twice, 4 ns after
+edge i in the first half period and 2 ns before edge i + 1, against the same expected values. The first point
+catches an output that changes on the falling edge, which the second cannot see.
 
-    deser_tb: cycles 6623 frames 261 words 219 mismatches 0
+The first point must follow the inputs of cycle i + 1. rst_n is asynchronous, so a reset in cycle i + 1 already
+clears word_valid and crc_ok there, and the model marks the outputs of cycle i so. The outputs then hold until edge
+i + 1, so one expected value serves both halves. In the gate-level run at ss the routed block's outputs changed at
+most 1.97 ns after the edge at the port (a monitor of the three outputs added to the run of `make block` at the
+commit that added the first point, not kept). The kit's ss Liberty gives sky130_fd_sc_hd__dfrtp_1 0.37 to 0.53 ns
+from RESET_B to Q at these slews and loads. The first point therefore lies over 1 ns after both, and 1 ns before the
+falling edge. The SDF that OpenSTA writes gives RESET_B to Q as 0 ns, so the gate-level run does not time the reset
+path itself.
 
-block/run_rtl.py writes the vectors from seed 9 with at least 240 frame pulses (219 complete frames), compiles with
-Icarus (the kit's primitives.v and sky130_fd_sc_hd.v with FUNCTIONAL and UNIT_DELAY=#1, and
+A difference, or an X or Z where the model gives a value, counts as one mismatch per comparison. The first ten
+print a line for each differing output, with the cycle and the half, for example
+`deser_tb: cycle 28, first half: word xxxx, expected 389d`. The clock period is 10 ns unless `+period_ns=` or the
+define PERIOD_NS sets it. `+input_ns=`, `+settle_ns=` and `+sample_ns=` move the three points. input_ns and
+sample_ns must lie within their half periods, and settle_ns after input_ns and before the falling edge, or the
+testbench stops. The testbench ends with one line:
+
+    deser_tb: cycles 6784 frames 269 words 227 mismatches 0
+
+block/run_rtl.py writes the vectors from seed 9 with at least 240 frame pulses (269 frame pulses, 227 complete
+frames), compiles with Icarus (the kit's primitives.v and sky130_fd_sc_hd.v with FUNCTIONAL and UNIT_DELAY=#1, and
 verilog/aglet_tspcff_1.v), runs vvp and fails unless it reads exactly one summary line with no mismatches and the
-model's counts. Any line of the simulation output that reports an error or a fatal also fails the run.
+model's counts. Its FAIL line repeats the first mismatch line. Any line of the simulation output that reports an
+error or a fatal also fails the run.
 
 With `--netlist`, the same testbench runs a netlist of module deser, compiled with the define GATE_LEVEL. With
 `--sdf` it also uses the kit's timed models and calls $sdf_annotate on the instance `dut`. OpenSTA writes every
 delay as (min::max) with no typical value, and Icarus reads the typical one unless told otherwise, so the run
 compiles with -Tmax. Icarus parses timing checks but does not evaluate them.
+
+Two planted faults in tests/faults/ stand for the two of thirty Yosys mutants of block/deser.v (`prep -top deser`,
+then `mutate -list 30 -seed 20261220`) that `make block-rtl` let through while the outputs were compared only late
+in each period and the stream had no one-bit remainders. Both passed that testbench. signoff/aglet.toml lists them
+as [[fault]] with the command `make block-rtl`, and tests/test_block_rtl.py applies each to a copy of block/.
+
+| patch | fault | `make block-rtl` prints |
+|---|---|---|
+| word_on_falling_edge.patch | word_gate's GCLK inverted on its way to word_0 to word_15, so word loads on the falling edge | `deser RTL run: FAIL, 227 mismatches against the model, the first: cycle 28, first half: word xxxx, expected 389d` |
+| crc_ok_misses_bit_7.patch | bit 7 of the remainder left out of the crc_ok compare | `deser RTL run: FAIL, 50 mismatches against the model, the first: cycle 6588, first half: crc_ok 1, expected 0` |
+
+The crc_ok mutant left out bit 2 of the remainder, not bit 7. The eight frames with one-bit remainders catch any
+one bit left out, and both mutants as Yosys wrote them fail `make block-rtl` now.
 
 ### Enable proof
 
@@ -174,7 +212,7 @@ missing figure or SDF, or any error or unresolved-object warning from OpenSTA. t
 script on a two-flip-flop case against a hand calculation from the kit's Liberty tables (within 1%).
 
 block/run_rtl.py then runs the routed netlist with each corner's SDF against the model, on the same stream as the
-RTL run (seed 9, 261 frame pulses, 219 of them complete frames).
+RTL run (seed 9, 269 frame pulses, 227 of them complete frames).
 
 ## Results
 
