@@ -66,30 +66,6 @@ def test_clean_copy_passes_through_make(tmp_path):
     assert "deser RTL run: pass, cycles 6784 frames 269 words 227 mismatches 0" in output
 
 
-# PLANTED FAULTS
-
-@pytest.mark.parametrize("patch, first", [
-    ("word_on_falling_edge.patch", "first half: word xxxx, expected 389d"),
-    ("crc_ok_misses_bit_7.patch", "first half: crc_ok 1, expected 0"),
-])
-def test_fault_fails_as_its_entry_says(tmp_path, patch, first):
-    code, output = make_block_rtl(block_copy(tmp_path / "project", patch))
-    assert code != 0
-    entry = fault_entry(patch)
-    assert entry["command"] == "make block-rtl"
-    assert entry["says"] in output
-    assert "deser RTL run: FAIL" in output and first in output
-
-
-def test_word_on_the_falling_edge_shows_only_in_the_first_half(tmp_path):
-    folder = block_copy(tmp_path / "project", "word_on_falling_edge.patch")
-    make_block_rtl(folder)
-    lines = re.findall(r"^deser_tb: cycle \d+, (\w+) half: (\w+) ", (folder / "build/block/rtl/sim.log").read_text(),
-                       re.M)
-    assert len(lines) == 10
-    assert set(lines) == {("first", "word")}
-
-
 def test_good_frame_then_flipped_data_bit(tmp_path):
     good = model.frame_bits(0x0103)
     bad = list(good)
@@ -100,6 +76,27 @@ def test_good_frame_then_flipped_data_bit(tmp_path):
     model.write_vectors(path, rows, 0, 2)
     summary = run_rtl.run(tmp_path, vectors=path)
     assert summary == {"cycles": len(rows), "frames": 2, "words": 2, "mismatches": 0}
+
+
+# PLANTED FAULTS
+
+# The falling-edge load shows only in the first half, the missed remainder bit in both
+@pytest.mark.parametrize("patch, first, lines", [
+    ("word_on_falling_edge.patch", "first half: word xxxx, expected 389d", {("first", "word")}),
+    ("crc_ok_misses_bit_7.patch", "first half: crc_ok 1, expected 0", {("first", "crc_ok"), ("second", "crc_ok")}),
+])
+def test_fault_fails_as_its_entry_says(tmp_path, patch, first, lines):
+    folder = block_copy(tmp_path / "project", patch)
+    code, output = make_block_rtl(folder)
+    assert code != 0
+    entry = fault_entry(patch)
+    assert entry["command"] == "make block-rtl"
+    assert entry["says"] in output
+    assert "deser RTL run: FAIL" in output and first in output
+    log = (folder / "build" / "block" / "rtl" / "sim.log").read_text()
+    found = re.findall(r"^deser_tb: cycle \d+, (\w+) half: (\w+) ", log, re.M)
+    assert len(found) == 10
+    assert set(found) == lines
 
 
 # An output is compared in both halves of its period, an enable once
