@@ -108,12 +108,12 @@ catches an output that changes on the falling edge, which the second cannot see.
 
 The first point must follow the inputs of cycle i + 1. rst_n is asynchronous, so a reset in cycle i + 1 already
 clears word_valid and crc_ok there, and the model marks the outputs of cycle i so. The outputs then hold until edge
-i + 1, so one expected value serves both halves. In the gate-level run at ss the routed block's outputs changed at
-most 1.97 ns after the edge at the port (a monitor of the three outputs added to the run of `make block` at the
-commit that added the first point, not kept). The kit's ss Liberty gives sky130_fd_sc_hd__dfrtp_1 0.37 to 0.53 ns
-from RESET_B to Q at these slews and loads. The first point therefore lies over 1 ns after both, and 1 ns before the
-falling edge. The SDF that OpenSTA writes gives RESET_B to Q as 0 ns, so the gate-level run does not time the reset
-path itself.
+i + 1, so one expected value serves both halves. At ss the routed block's outputs changed at most 1.97 ns after the
+edge at the port, in the gate-level run on the netlist and SDF from `make block` on these sources (read with a
+scratch monitor of the three outputs, not kept). The kit's ss Liberty gives sky130_fd_sc_hd__dfrtp_1 0.37 to
+0.53 ns from RESET_B falling to Q, for input slews of 28 to 79 ps and loads of 1.5 to 13.7 fF. The first point
+therefore lies over 1 ns after both, and 1 ns before the falling edge. The SDF that OpenSTA writes gives RESET_B to
+Q as 0 ns, so the gate-level run does not time the reset path itself.
 
 A difference, or an X or Z where the model gives a value, counts as one mismatch per comparison. The first ten
 print a line for each differing output, with the cycle and the half, for example
