@@ -37,9 +37,9 @@ def fault_entry(patch):
 
 
 def block_copy(folder, patch=None):
-    """The files that make block-rtl reads, copied; the patch applied if given."""
+    """The files that make block-rtl reads, with the cell registry, copied; the patch applied if given."""
     folder.mkdir(parents=True)
-    for name in ("block", "verilog"):
+    for name in ("aglet", "block", "verilog"):
         shutil.copytree(ROOT / name, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copy(ROOT / "Makefile", folder)
     if patch:
@@ -83,7 +83,7 @@ def test_good_frame_then_flipped_data_bit(tmp_path):
 # The falling-edge load shows only in the first half, the missed remainder bit in both
 @pytest.mark.parametrize("patch, first, lines", [
     ("word_on_falling_edge.patch", "first half: word xxxx, expected 389d", {("first", "word")}),
-    ("crc_ok_misses_bit_7.patch", "first half: crc_ok 1, expected 0", {("first", "crc_ok"), ("second", "crc_ok")}),
+    ("crc_ok_misses_bit_2.patch", "first half: crc_ok 1, expected 0", {("first", "crc_ok"), ("second", "crc_ok")}),
 ])
 def test_fault_fails_as_its_entry_says(tmp_path, patch, first, lines):
     folder = block_copy(tmp_path / "project", patch)

@@ -149,7 +149,7 @@ module deser_tb;
     // outputs after edge c are compared settle_ns after it and again sample_ns before edge c + 1, so that one
     // that changes on the falling edge between them is seen. input_ns and sample_ns default to the input and
     // output delays of block/flow/deser.sdc, because the routed block's clock tree delays its flip-flops' edges
-    // by up to 1.3 ns at ss, and an input that changed sooner would be taken by the edge before.
+    // (doc/deser.md gives by how much at ss), and an input that changed sooner would be taken by the edge before.
     //
     // settle_ns must come after input_ns, because rst_n clears word_valid and crc_ok at once and the model's
     // outputs for row c already show a reset in row c + 1. Its default leaves over 1 ns after the routed

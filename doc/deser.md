@@ -143,10 +143,10 @@ as [[fault]] with the command `make block-rtl`, and tests/test_block_rtl.py appl
 | patch | fault | `make block-rtl` prints |
 |---|---|---|
 | word_on_falling_edge.patch | word_gate's GCLK inverted on its way to word_0 to word_15, so word loads on the falling edge | `deser RTL run: FAIL, 227 mismatches against the model, the first: cycle 28, first half: word xxxx, expected 389d` |
-| crc_ok_misses_bit_7.patch | bit 7 of the remainder left out of the crc_ok compare | `deser RTL run: FAIL, 50 mismatches against the model, the first: cycle 6588, first half: crc_ok 1, expected 0` |
+| crc_ok_misses_bit_2.patch | bit 2 of the remainder left out of the crc_ok compare | `deser RTL run: FAIL, 82 mismatches against the model, the first: cycle 1844, first half: crc_ok 1, expected 0` |
 
-The crc_ok mutant left out bit 2 of the remainder, not bit 7. The eight frames with one-bit remainders catch any
-one bit left out, and both mutants as Yosys wrote them fail `make block-rtl` now.
+The patches are the two mutants as source changes. The eight frames with one-bit remainders catch any one bit
+left out of the compare, not only bit 2.
 
 ### Enable proof
 
