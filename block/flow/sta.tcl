@@ -10,6 +10,10 @@ read_spef $::env(AGLET_SPEF)
 read_sdc $::env(AGLET_SDC)
 set_propagated_clock [all_clocks]
 
+# rst_n reaches the reset flip-flops' RESET_B, whose clear arcs OpenSTA leaves out unless told, and the SDF would
+# then give the gate-level runs a zero delay from RESET_B to Q
+set sta_preset_clear_arcs_enabled 1
+
 # REPORTS
 report_checks -path_delay max -digits 3
 report_checks -path_delay min -digits 3
