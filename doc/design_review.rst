@@ -108,8 +108,8 @@ stands in ``signoff/pending``.
      - ``word_valid`` and ``crc_ok`` on reset flip-flops, ``word`` and
        ``crc_ok`` undefined in the model until the first ``word_valid``, and
        any later X is a mismatch.
-     - ``block/run_rtl.py`` compares every cycle of seed 9 (6623 cycles,
-       219 complete frames) with ``block/model.py``, on the RTL and on the routed
+     - ``block/run_rtl.py`` compares every cycle of seed 9 (6784 cycles,
+       227 complete frames) with ``block/model.py``, on the RTL and on the routed
        netlist with the SDF of each corner, and counts an X or Z where the
        model gives a value as a mismatch (``make block``).
        ``tests/test_block_rtl.py`` covers the runner.
