@@ -370,7 +370,8 @@ while trial le retention_trials
   if active eq 0
     break
   end
-  * Steps of tstop/100 moved the worst case by one bisection step, and tstop/200 and /400 agree.
+  * The step is held to tstop/200, so that the slow leak through a long stall is followed in at least
+  * 200 steps. That is a judgement, and no committed run compares it with another step.
   let tstop = td_last + 40n
   let tmax = tstop/200
   tran $&tmax $&tstop 0 $&tmax

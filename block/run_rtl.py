@@ -101,7 +101,7 @@ def judge(output, counts):
     return summary
 
 
-def run(out, vectors=None, netlist=None, sdf=None, seed=SEED, frames=FRAMES, period_ns=None):
+def run(out, vectors=None, netlist=None, sdf=None, seed=SEED, frames=FRAMES, period_ns=None, settle_ns=None):
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     if vectors is None:
@@ -113,7 +113,8 @@ def run(out, vectors=None, netlist=None, sdf=None, seed=SEED, frames=FRAMES, per
         raise RunError(str(error)) from error
     sources = [Path(path).resolve() for path in netlist] if netlist else RTL
     program = compile_bench(out, sources, bool(netlist), sdf, period_ns)
-    return judge(simulate(out, program, vectors), counts)
+    plusargs = [] if settle_ns is None else [f"+settle_ns={settle_ns}"]
+    return judge(simulate(out, program, vectors, plusargs), counts)
 
 
 def main(argv=None):
@@ -125,13 +126,15 @@ def main(argv=None):
     parser.add_argument("--netlist", nargs="+", help="netlist files of module deser, in place of the RTL")
     parser.add_argument("--sdf", help="SDF file for the netlist")
     parser.add_argument("--period", type=float, help="clock period in ns (the testbench's default is 10)")
+    parser.add_argument("--settle", type=float, help="first compare point in ns after the edge (default 4)")
     args = parser.parse_args(argv)
     if args.sdf and not args.netlist:
         parser.error("--sdf needs --netlist")
 
     kind = "gate-level" if args.netlist else "RTL"
     try:
-        summary = run(args.out, args.vectors, args.netlist, args.sdf, args.seed, args.frames, args.period)
+        summary = run(args.out, args.vectors, args.netlist, args.sdf, args.seed, args.frames, args.period,
+                      args.settle)
     except RunError as error:
         print(f"deser {kind} run: FAIL, {error}")
         return 1

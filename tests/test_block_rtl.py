@@ -227,3 +227,8 @@ def test_settle_point_before_a_reset_takes_effect_is_a_mismatch(tmp_path):
     assert re.search(r"^deser_tb: cycle \d+, first half: crc_ok 1, expected 0$", output, re.M)
     assert "mismatches 0" not in output
     assert "mismatches 0" in run_rtl.simulate(tmp_path, program, path, ["+settle_ns=3.5"])
+
+
+def test_settle_option_reaches_the_testbench(tmp_path):
+    assert run_rtl.main(["--out", str(tmp_path / "early"), "--frames", "40", "--settle", "2.5"]) == 1
+    assert run_rtl.main(["--out", str(tmp_path / "late"), "--frames", "40", "--settle", "3.5"]) == 0
