@@ -7,6 +7,7 @@ import pytest
 from aglet.characterise import cells, corners, flop, ngspice
 
 TT = corners.corner("tt_025C_1v80")
+CASES = Path(__file__).parent / "cases"
 TSPC = cells.cell("aglet_tspcff_1")
 
 
@@ -109,6 +110,40 @@ def test_missing_models_fail(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/nonexistent")
     with pytest.raises(ngspice.SimulationError, match="no sky130A device models"):
         ngspice.models(TT)
+
+
+def standin_kit(tmp_path, monkeypatch):
+    folder = tmp_path / "sky130A" / "libs.tech" / "combined"
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "standin_models.spice", folder / "sky130.lib.spice")
+    (folder / "parameters_tt.spice").write_text(".param vth_shift=0\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    return folder
+
+
+def process(name):
+    return corners.Corner(f"{name}_025C_1v80", name, 1.8, 25.0)
+
+
+def test_model_section_is_copied_with_absolute_includes(tmp_path, monkeypatch):
+    folder = standin_kit(tmp_path, monkeypatch)
+    lines = ngspice.models(process("tt")).splitlines()
+    assert f".include {folder / 'parameters_tt.spice'}" in lines
+    assert ".param corner_factor=1" in lines
+    assert not any(line.startswith((".lib", ".endl")) or "missing" in line for line in lines)
+
+
+@pytest.mark.parametrize("name, words", [("ss", "missing.spice, which is missing"), ("ff", "names another library"),
+                                         ("sf", "no section sf")])
+def test_broken_model_sections_fail(tmp_path, monkeypatch, name, words):
+    standin_kit(tmp_path, monkeypatch)
+    with pytest.raises(ngspice.SimulationError, match=words):
+        ngspice.models(process(name))
+
+
+def test_kit_models_are_included_section_by_section():
+    header = ngspice.header(TT, "cell.spice")
+    assert "\n.lib " not in header and "parameters_fet_tt.spice" in header and "parameters_fet_ss.spice" not in header
 
 
 # CONSTRAINT RESULTS
@@ -285,7 +320,7 @@ def test_floating_nodes_of_the_tspc_flop():
 
 # LEAKAGE OF STATIC CELLS
 
-STATIC_FLOP = Path(__file__).resolve().parent / "cases" / "static_flop.spice"
+STATIC_FLOP = CASES / "static_flop.spice"
 DFXTP = Path(__file__).resolve().parent.parent / "build" / "extracted" / "sky130_fd_sc_hd__dfxtp_1.spice"
 
 

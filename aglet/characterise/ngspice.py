@@ -25,14 +25,38 @@ class SimulationError(RuntimeError):
     pass
 
 
+INCLUDE = re.compile(r"^\.include\s+\"?([^\s\"]+)\"?\s*$", re.I)
+
+
 def models(corner):
+    """The corner's section of the kit's model library, with its includes made absolute.
+
+    ngspice reads every section of a library named by .lib, which takes some 5 s a run, so the section's own lines
+    go into the deck instead.
+    """
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SimulationError("PDK_ROOT is not set")
     library = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     if not library.is_file():
         raise SimulationError(f"no sky130A device models at {library}")
-    return f".lib {library} {corner.process}"
+    name = re.escape(corner.process)
+    section = re.search(rf"^\.lib\s+{name}\s*$(.*?)^\.endl\s+{name}\s*$", library.read_text(), re.M | re.S | re.I)
+    if not section:
+        raise SimulationError(f"no section {corner.process} in {library}")
+    lines = [f"* section {corner.process} of {library}"]
+    for line in section.group(1).splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        if re.match(r"^\.lib\b", line, re.I):
+            raise SimulationError(f"section {corner.process} of {library} names another library: {line.strip()}")
+        if match := INCLUDE.match(line):
+            path = library.parent / match.group(1)
+            if not path.is_file():
+                raise SimulationError(f"section {corner.process} of {library} includes {path}, which is missing")
+            line = f".include {path}"
+        lines.append(line)
+    return "\n".join(lines)
 
 
 def header(corner, netlist, temp=None):
