@@ -211,9 +211,13 @@ def delay_values(energy_fj, vdd=1.8):
     for i, c in itertools.product(range(len(TSPC.clock_slews)), range(len(TSPC.loads))):
         for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             found[f"{name}_{i}_{c}"] = 1e-10
+        supply = pin = 0.0
         for event in flop.delay_events():
-            found[f"supply_{event.name}_{i}_{c}"] = -energy_fj(event.name, c) * 1e-15 / vdd
-            found[f"pin_{event.name}_{i}_{c}"] = 2e-15 * vdd
+            found[f"vpwr_{event.name}_{i}_{c}"] = supply
+            found[f"vclk_{event.name}_{i}_{c}"] = found[f"vd_{event.name}_{i}_{c}"] = pin
+            supply -= energy_fj(event.name, c) * 1e-15 / vdd
+            pin += 2e-15 * vdd
+        found[f"vpwr_end_{i}_{c}"], found[f"vclk_end_{i}_{c}"], found[f"vd_end_{i}_{c}"] = supply, pin, pin
     return found
 
 
@@ -256,6 +260,26 @@ def test_pin_tables_add_up_to_the_energy_bench_cycles():
     assert tables * 1e3 == pytest.approx(events)
     steady = (energy["CLK"]["rise"][0] + energy["CLK"]["fall"][0]) * 1e3
     assert steady == pytest.approx(sum(event_energy(name, 0) for name in ("clk3", "clk4", "clk9", "clk10")) / 2)
+
+
+def test_window_charge_of_a_steady_current(tmp_path):
+    # 2 uA into VPWR0 for the whole run, read back through the deck's own lines at the second CLK slew
+    slew, stop = TSPC.clock_slews[1], flop.delay_stop()
+    windows = flop.windows(flop.delay_events(), slew, stop)
+    lines, names = flop.running_charge("vpwr", 0, "1_0", windows)
+    deck = ["steady current", "VPWR0 supply 0 0", "ISUPPLY 0 supply 2u", ".control", f"tran 10p {stop}n", *lines,
+            flop.BEGIN_RESULTS, *(f"print {name}" for name in names), flop.END_RESULTS, flop.END, ".endc", ".end", ""]
+    found = ngspice.values(ngspice.run(tmp_path, "\n".join(deck)))
+    for event in ("clk0", "d_rise_high", "clk16"):
+        start, end = windows[event]
+        assert flop.charge(found, "vpwr", 1, 0, event) == pytest.approx(2e-6 * (end - start) * 1e-9, rel=1e-6)
+
+
+def test_window_whose_start_was_not_found_fails():
+    found = delay_values(event_energy)
+    found["vpwr_clk4_0_2"] = flop.SENTINEL
+    with pytest.raises(ngspice.SimulationError, match="vpwr_clk4_0_2 found nothing"):
+        flop.delay_results(found, TT, TSPC, 0.0)
 
 
 def test_delay_deck_events_keep_their_order():

@@ -48,6 +48,7 @@ def instance(name, cell, clock, data, ground, supply, output):
 HALF = 5.0     # ns, half the clock period of the delay deck
 FIRST = 2.0    # ns, the first rising CLK edge
 EDGES = 17     # CLK edges, the last one followed by a half period
+SOURCES = ("vpwr", "vclk", "vd")
 
 
 @dataclass(frozen=True)
@@ -99,6 +100,26 @@ def windows(events, slew, stop):
     return found
 
 
+def running_charge(source, copy, tag, boundaries):
+    """Lines that take a source's running charge at the start of each window and at the end of the run, and the
+    names they print."""
+    vector = f"charge_{source}{copy}"
+    lines = [f"let {vector} = integ(i({source}{copy}))"]
+    for name, (start, _) in boundaries.items():
+        lines += [f"let {source}_{name}_{tag} = {SENTINEL}",
+                  f"meas tran {source}_{name}_{tag} find {vector} at={start:.6g}n"]
+    lines.append(f"let {source}_end_{tag} = {vector}[length({vector}) - 1]")
+    return lines, [f"{source}_{name}_{tag}" for name in boundaries] + [f"{source}_end_{tag}"]
+
+
+def charge(found, source, index, copy, event):
+    """Charge (C) that a source delivered over an event's window, from its running integral at the window's ends."""
+    names = [event.name for event in delay_events()] + ["end"]
+    following = names[names.index(event) + 1]
+    return (measured(found, f"{source}_{following}_{index}_{copy}")
+            - measured(found, f"{source}_{event}_{index}_{copy}"))
+
+
 def delay_deck(corner, netlist, flop, header):
     vdd, loads, events = corner.vdd, flop.loads, delay_events()
     stop = delay_stop()
@@ -124,7 +145,16 @@ def delay_deck(corner, netlist, flop, header):
                 lines.append(f"alter @{source.lower()}[pwl] = [ " + " ".join(f"{t:.6g}e-9 {v:.6g}" for t, v in points) + " ]")
         lines.append(f"tran 5p {stop}n")
 
-        names = []
+        # CHARGE
+        # Each window's charge comes from a running trapezoidal integral of the source's current. The measure integ
+        # switches to Simpson's rule wherever steps are equal, which turns the ringing of the current between edges
+        # into charge.
+        names, boundaries = [], windows(events, slew, stop)
+        for copy, source in itertools.product(range(len(loads)), SOURCES):
+            measures, printed = running_charge(source, copy, f"{index}_{copy}", boundaries)
+            lines += measures
+            names += printed
+
         for copy in range(len(loads)):
             tag = f"{index}_{copy}"
             clock, output = f"v(clk{copy})", f"v(q{copy})"
@@ -139,10 +169,6 @@ def delay_deck(corner, netlist, flop, header):
                 f"fall_transition_{tag}": f"trig {output} val={levels['high']} td={look_fall}n fall=1 "
                                           f"targ {output} val={levels['low']} td={look_fall}n fall=1",
             }
-            for name, (start, end) in windows(events, slew, stop).items():
-                measures[f"supply_{name}_{tag}"] = f"integ i(vpwr{copy}) from={start:.6g}n to={end:.6g}n"
-                pin = "vclk" if name.startswith("clk") else "vd"
-                measures[f"pin_{name}_{tag}"] = f"integ i({pin}{copy}) from={start:.6g}n to={end:.6g}n"
             for name, text in measures.items():
                 lines += [f"let {name} = {SENTINEL}", f"meas tran {name} {text}"]
             names += measures
@@ -166,11 +192,11 @@ def delay_results(found, corner, flop, leakage_nw):
 
     def energy(index, copy, event):
         start, end = windows(delay_events(), slews[index], stop)[event]
-        charge = -measured(found, f"supply_{event}_{index}_{copy}")
-        return (vdd * charge - leakage_w * (end - start) * 1e-9) * 1e12
+        drawn = -charge(found, "vpwr", index, copy, event)
+        return (vdd * drawn - leakage_w * (end - start) * 1e-9) * 1e12
 
-    def charge(index, copy, event):
-        return abs(measured(found, f"pin_{event}_{index}_{copy}"))
+    def pin(index, copy, event):
+        return abs(charge(found, "vclk" if event.startswith("clk") else "vd", index, copy, event))
 
     def mean(values):
         values = list(values)
@@ -203,10 +229,10 @@ def delay_results(found, corner, flop, leakage_nw):
     # Pin capacitance is charge over swing at the second CLK slew, as a quick edge
     quick = 1
     capacitance = {
-        "CLK": {"rise": mean(charge(quick, c, e) for c in copies for e in RISES) / vdd * 1e12,
-                "fall": mean(charge(quick, c, e) for c in copies for e in FALLS) / vdd * 1e12},
-        "D": {"rise": mean(charge(quick, c, e) for c in copies for e in D_RISES) / vdd * 1e12,
-              "fall": mean(charge(quick, c, e) for c in copies for e in D_FALLS) / vdd * 1e12},
+        "CLK": {"rise": mean(pin(quick, c, e) for c in copies for e in RISES) / vdd * 1e12,
+                "fall": mean(pin(quick, c, e) for c in copies for e in FALLS) / vdd * 1e12},
+        "D": {"rise": mean(pin(quick, c, e) for c in copies for e in D_RISES) / vdd * 1e12,
+              "fall": mean(pin(quick, c, e) for c in copies for e in D_FALLS) / vdd * 1e12},
     }
     return {"delay": tables, "energy": energies, "capacitance": capacitance}
 
