@@ -1,4 +1,5 @@
 import itertools
+import math
 import shutil
 from pathlib import Path
 
@@ -280,6 +281,53 @@ def test_window_whose_start_was_not_found_fails():
     found["vpwr_clk4_0_2"] = flop.SENTINEL
     with pytest.raises(ngspice.SimulationError, match="vpwr_clk4_0_2 found nothing"):
         flop.delay_results(found, TT, TSPC, 0.0)
+
+
+# TIME STEP OF THE DELAY DECK
+
+def delay_deck_lines(start):
+    deck = flop.delay_deck(TT, "cell.spice", TSPC, "* header\n")
+    return [line for line in deck.splitlines() if line.startswith(start)]
+
+
+def test_every_delay_run_bounds_its_step():
+    runs = delay_deck_lines("tran ")
+    assert len(runs) == len(TSPC.clock_slews)
+    assert set(runs) == {f"tran {flop.STEP}p {flop.delay_stop()}n 0 {flop.MAX_STEP}p"}
+    assert delay_deck_lines(".option") == [f".option klu {flop.TOLERANCES}"]
+
+
+def rc_crossing(level, ramp=10e-12, tau=50e-12, vdd=1.8):
+    """When an RC of time constant tau, driven by a ramp to vdd from t = 0, crosses level (V)."""
+    def volts(t):
+        if t <= ramp:
+            return vdd / ramp * (t - tau * (1 - math.exp(-t / tau)))
+        return vdd - vdd / ramp * tau * (math.exp(ramp / tau) - 1) * math.exp(-t / tau)
+    low, high = 0.0, 1e-9
+    for _ in range(100):
+        low, high = ((low + high) / 2, high) if volts((low + high) / 2) < level else (low, (low + high) / 2)
+    return low
+
+
+@pytest.mark.parametrize("tolerances, accurate", [(True, True), (False, False)])
+def test_delay_deck_step_follows_a_fast_edge(tmp_path, tolerances, accurate):
+    # A stand-in for Q (50 kohm into 1 fF) behind a 10 ps ramp at 1 ns, run with the deck's own tran line. Without
+    # the deck's tolerances the step grows through the edge and the slew is ps out.
+    option = delay_deck_lines(".option")[0] if tolerances else ".option klu"
+    run = delay_deck_lines("tran ")[0].split()
+    run[2] = "10n"
+    deck = ["rc stand-in", "VIN in 0 PWL(0 0 1n 0 1.01n 1.8)", "RQ in q 50k", "CQ q 0 1f", option, ".control",
+            " ".join(run), "meas tran mid when v(q)=0.9 rise=1", "meas tran low when v(q)=0.36 rise=1",
+            "meas tran high when v(q)=1.44 rise=1", "let points = length(time)", "let slew = high - low",
+            flop.BEGIN_RESULTS, "print mid slew points", flop.END_RESULTS, flop.END, ".endc", ".end", ""]
+    found = ngspice.values(ngspice.run(tmp_path, "\n".join(deck)))
+    mid_error = found["mid"] - 1e-9 - rc_crossing(0.9)
+    slew_error = found["slew"] - (rc_crossing(1.44) - rc_crossing(0.36))
+    if accurate:
+        assert abs(mid_error) < 0.2e-12 and abs(slew_error) < 0.5e-12
+        assert found["points"] < 10e-9 / 5e-12 / 10    # a tenth of what a fixed 5 ps step takes
+    else:
+        assert abs(slew_error) > 2e-12
 
 
 def test_delay_deck_events_keep_their_order():

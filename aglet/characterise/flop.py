@@ -50,6 +50,13 @@ FIRST = 2.0    # ns, the first rising CLK edge
 EDGES = 17     # CLK edges, the last one followed by a half period
 SOURCES = ("vpwr", "vclk", "vd")
 
+# ngspice's default chgtol of 10 fC is more than any node of a cell holds, so its check of truncation error never
+# shortens a step, and a fixed step (5 ps) used to stand in. With these tolerances the check works, and the step
+# grows to MAX_STEP only while nothing moves.
+TOLERANCES = "reltol=1e-4 chgtol=1e-17 trtol=1"
+STEP = 5          # ps, the first step
+MAX_STEP = 200    # ps
+
 
 @dataclass(frozen=True)
 class Event:
@@ -125,7 +132,7 @@ def delay_deck(corner, netlist, flop, header):
     stop = delay_stop()
     clock_times = [event.time for event in events if event.pin == "CLK"][1:]
     data_times = [event.time for event in events if event.pin == "D"]
-    lines = [header, ".option klu", "VGND vgnd 0 0"]
+    lines = [header, f".option klu {TOLERANCES}", "VGND vgnd 0 0"]
 
     for copy, load in enumerate(loads):
         lines += [f"VPWR{copy} vpwr{copy} 0 {vdd}",
@@ -143,7 +150,7 @@ def delay_deck(corner, netlist, flop, header):
             for source, points in ((f"VCLK{copy}", edges(0, [FIRST] + clock_times, vdd, slew)),
                                    (f"VD{copy}", edges(0, data_times, vdd, slew))):
                 lines.append(f"alter @{source.lower()}[pwl] = [ " + " ".join(f"{t:.6g}e-9 {v:.6g}" for t, v in points) + " ]")
-        lines.append(f"tran 5p {stop}n")
+        lines.append(f"tran {STEP}p {stop}n 0 {MAX_STEP}p")
 
         # CHARGE
         # Each window's charge comes from a running trapezoidal integral of the source's current. The measure integ
