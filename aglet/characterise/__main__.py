@@ -11,6 +11,7 @@ from pathlib import Path
 from . import cells, corners, flop, ngspice
 
 DECKS = {"leakage": flop.leakage_deck, "delay": flop.delay_deck, "constraint": flop.constraint_deck}
+LONGEST_FIRST = ("constraint", "delay", "leakage")
 
 
 def plan(root, names, corner_names):
@@ -76,7 +77,7 @@ def main(argv=None):
         start = time.monotonic()
         return ngspice.run(folder, deck), time.monotonic() - start
 
-    order = sorted(jobs, key=lambda job: job[2] == "leakage")
+    order = sorted(jobs, key=lambda job: LONGEST_FIRST.index(job[2]))
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         futures = {(name, corner.name, kind): pool.submit(timed, folder, deck) for name, corner, kind, folder, deck in order}
     found, failed = {}, []
