@@ -24,7 +24,7 @@ module aglet_tspcff_1 (
     assign Q = state;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.1428815, 0.1711049);
+        (posedge CLK => (Q +: D)) = (0.1428866, 0.1711252);
         $setuphold(posedge CLK, posedge D, 0.04374012891, 0.1635351426, notifier);
         $setuphold(posedge CLK, negedge D, 0.7750292578, -0.090625, notifier);
         $width(posedge CLK, 1.66667, 0, notifier);
