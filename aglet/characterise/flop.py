@@ -54,7 +54,7 @@ SOURCES = ("vpwr", "vclk", "vd")
 # shortens a step, and a fixed step (5 ps) used to stand in. With these tolerances the check works, and the step
 # grows to MAX_STEP only while nothing moves.
 TOLERANCES = "reltol=1e-4 chgtol=1e-17 trtol=1"
-STEP = 5          # ps, the first step
+STEP = 5          # ps, TSTEP, which sets the first step
 MAX_STEP = 200    # ps
 
 
