@@ -1,4 +1,5 @@
 import itertools
+import math
 import shutil
 from pathlib import Path
 
@@ -7,6 +8,7 @@ import pytest
 from aglet.characterise import cells, corners, flop, ngspice
 
 TT = corners.corner("tt_025C_1v80")
+CASES = Path(__file__).parent / "cases"
 TSPC = cells.cell("aglet_tspcff_1")
 
 
@@ -111,6 +113,40 @@ def test_missing_models_fail(monkeypatch):
         ngspice.models(TT)
 
 
+def standin_kit(tmp_path, monkeypatch):
+    folder = tmp_path / "sky130A" / "libs.tech" / "combined"
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "standin_models.spice", folder / "sky130.lib.spice")
+    (folder / "parameters_tt.spice").write_text(".param vth_shift=0\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    return folder
+
+
+def process(name):
+    return corners.Corner(f"{name}_025C_1v80", name, 1.8, 25.0)
+
+
+def test_model_section_is_copied_with_absolute_includes(tmp_path, monkeypatch):
+    folder = standin_kit(tmp_path, monkeypatch)
+    lines = ngspice.models(process("tt")).splitlines()
+    assert f".include {folder / 'parameters_tt.spice'}" in lines
+    assert ".param corner_factor=1" in lines
+    assert not any(line.startswith((".lib", ".endl")) or "missing" in line for line in lines)
+
+
+@pytest.mark.parametrize("name, words", [("ss", "missing.spice, which is missing"), ("ff", "names another library"),
+                                         ("sf", "no section sf")])
+def test_broken_model_sections_fail(tmp_path, monkeypatch, name, words):
+    standin_kit(tmp_path, monkeypatch)
+    with pytest.raises(ngspice.SimulationError, match=words):
+        ngspice.models(process(name))
+
+
+def test_kit_models_are_included_section_by_section():
+    header = ngspice.header(TT, "cell.spice")
+    assert "\n.lib " not in header and "parameters_fet_tt.spice" in header and "parameters_fet_ss.spice" not in header
+
+
 # CONSTRAINT RESULTS
 
 def constraint_values(setup=0.1, pulse=None):
@@ -176,9 +212,13 @@ def delay_values(energy_fj, vdd=1.8):
     for i, c in itertools.product(range(len(TSPC.clock_slews)), range(len(TSPC.loads))):
         for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             found[f"{name}_{i}_{c}"] = 1e-10
+        supply = pin = 0.0
         for event in flop.delay_events():
-            found[f"supply_{event.name}_{i}_{c}"] = -energy_fj(event.name, c) * 1e-15 / vdd
-            found[f"pin_{event.name}_{i}_{c}"] = 2e-15 * vdd
+            found[f"vpwr_{event.name}_{i}_{c}"] = supply
+            found[f"vclk_{event.name}_{i}_{c}"] = found[f"vd_{event.name}_{i}_{c}"] = pin
+            supply -= energy_fj(event.name, c) * 1e-15 / vdd
+            pin += 2e-15 * vdd
+        found[f"vpwr_end_{i}_{c}"], found[f"vclk_end_{i}_{c}"], found[f"vd_end_{i}_{c}"] = supply, pin, pin
     return found
 
 
@@ -221,6 +261,73 @@ def test_pin_tables_add_up_to_the_energy_bench_cycles():
     assert tables * 1e3 == pytest.approx(events)
     steady = (energy["CLK"]["rise"][0] + energy["CLK"]["fall"][0]) * 1e3
     assert steady == pytest.approx(sum(event_energy(name, 0) for name in ("clk3", "clk4", "clk9", "clk10")) / 2)
+
+
+def test_window_charge_of_a_steady_current(tmp_path):
+    # 2 uA into VPWR0 for the whole run, read back through the deck's own lines at the second CLK slew
+    slew, stop = TSPC.clock_slews[1], flop.delay_stop()
+    windows = flop.windows(flop.delay_events(), slew, stop)
+    lines, names = flop.running_charge("vpwr", 0, "1_0", windows)
+    deck = ["steady current", "VPWR0 supply 0 0", "ISUPPLY 0 supply 2u", ".control", f"tran 10p {stop}n", *lines,
+            flop.BEGIN_RESULTS, *(f"print {name}" for name in names), flop.END_RESULTS, flop.END, ".endc", ".end", ""]
+    found = ngspice.values(ngspice.run(tmp_path, "\n".join(deck)))
+    for event in ("clk0", "d_rise_high", "clk16"):
+        start, end = windows[event]
+        assert flop.charge(found, "vpwr", 1, 0, event) == pytest.approx(2e-6 * (end - start) * 1e-9, rel=1e-6)
+
+
+def test_window_whose_start_was_not_found_fails():
+    found = delay_values(event_energy)
+    found["vpwr_clk4_0_2"] = flop.SENTINEL
+    with pytest.raises(ngspice.SimulationError, match="vpwr_clk4_0_2 found nothing"):
+        flop.delay_results(found, TT, TSPC, 0.0)
+
+
+# TIME STEP OF THE DELAY DECK
+
+def delay_deck_lines(start):
+    deck = flop.delay_deck(TT, "cell.spice", TSPC, "* header\n")
+    return [line for line in deck.splitlines() if line.startswith(start)]
+
+
+def test_every_delay_run_bounds_its_step():
+    runs = delay_deck_lines("tran ")
+    assert len(runs) == len(TSPC.clock_slews)
+    assert set(runs) == {f"tran {flop.STEP}p {flop.delay_stop()}n 0 {flop.MAX_STEP}p"}
+    assert delay_deck_lines(".option") == [f".option klu {flop.TOLERANCES}"]
+
+
+def rc_crossing(level, ramp=10e-12, tau=50e-12, vdd=1.8):
+    """When an RC of time constant tau, driven by a ramp to vdd from t = 0, crosses level (V)."""
+    def volts(t):
+        if t <= ramp:
+            return vdd / ramp * (t - tau * (1 - math.exp(-t / tau)))
+        return vdd - vdd / ramp * tau * (math.exp(ramp / tau) - 1) * math.exp(-t / tau)
+    low, high = 0.0, 1e-9
+    for _ in range(100):
+        low, high = ((low + high) / 2, high) if volts((low + high) / 2) < level else (low, (low + high) / 2)
+    return low
+
+
+@pytest.mark.parametrize("tolerances, accurate", [(True, True), (False, False)])
+def test_delay_deck_step_follows_a_fast_edge(tmp_path, tolerances, accurate):
+    # A stand-in for Q (50 kohm into 1 fF) behind a 10 ps ramp at 1 ns, run with the deck's own tran line. Without
+    # the deck's tolerances the step grows through the edge and the slew is ps out.
+    option = delay_deck_lines(".option")[0] if tolerances else ".option klu"
+    run = delay_deck_lines("tran ")[0].split()
+    run[2] = "10n"
+    deck = ["rc stand-in", "VIN in 0 PWL(0 0 1n 0 1.01n 1.8)", "RQ in q 50k", "CQ q 0 1f", option, ".control",
+            " ".join(run), "meas tran mid when v(q)=0.9 rise=1", "meas tran low when v(q)=0.36 rise=1",
+            "meas tran high when v(q)=1.44 rise=1", "let points = length(time)", "let slew = high - low",
+            flop.BEGIN_RESULTS, "print mid slew points", flop.END_RESULTS, flop.END, ".endc", ".end", ""]
+    found = ngspice.values(ngspice.run(tmp_path, "\n".join(deck)))
+    mid_error = found["mid"] - 1e-9 - rc_crossing(0.9)
+    slew_error = found["slew"] - (rc_crossing(1.44) - rc_crossing(0.36))
+    if accurate:
+        assert abs(mid_error) < 0.2e-12 and abs(slew_error) < 0.5e-12
+        assert found["points"] < 10e-9 / 5e-12 / 10    # a tenth of what a fixed 5 ps step takes
+    else:
+        assert abs(slew_error) > 2e-12
 
 
 def test_delay_deck_events_keep_their_order():
@@ -285,7 +392,7 @@ def test_floating_nodes_of_the_tspc_flop():
 
 # LEAKAGE OF STATIC CELLS
 
-STATIC_FLOP = Path(__file__).resolve().parent / "cases" / "static_flop.spice"
+STATIC_FLOP = CASES / "static_flop.spice"
 DFXTP = Path(__file__).resolve().parent.parent / "build" / "extracted" / "sky130_fd_sc_hd__dfxtp_1.spice"
 
 
