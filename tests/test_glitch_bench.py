@@ -1,4 +1,3 @@
-import os
 import re
 import shutil
 import subprocess
@@ -6,22 +5,23 @@ from pathlib import Path
 
 import pytest
 
+from aglet.characterise import corners, ngspice
+
 ROOT = Path(__file__).resolve().parent.parent
+# The tt section of the kit's model library alone, which ngspice loads in a fraction of the time of .lib
+MODELS = ngspice.models(corners.corner("tt_025C_1v80"))
 DECK = ROOT / "benches" / "glitch_tspcff_1.sp"
 FAULT = ROOT / "tests" / "faults" / "glitch_clock_at_qn.patch"
-MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
 
 def run(folder, schematic, body):
     """The bench on a schematic at tt, 25 C, as signoff would run it on a netlist: (exit code, output)."""
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is not on PATH")
-    if not MODELS.is_file():
-        pytest.fail(f"no sky130A models at {MODELS}")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     title, rest = body.split("\n", 1)
-    (folder / "deck.sp").write_text(f"{title}\n.lib {MODELS} tt\n.temp 25\n.include {schematic}\n{rest}")
+    (folder / "deck.sp").write_text(f"{title}\n{MODELS}\n.temp 25\n.include {schematic}\n{rest}")
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     return done.returncode, done.stdout + done.stderr
 

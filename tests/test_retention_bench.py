@@ -9,7 +9,11 @@ from pathlib import Path
 
 import pytest
 
+from aglet.characterise import corners, ngspice
+
 ROOT = Path(__file__).resolve().parent.parent
+# The tt section of the kit's model library alone, which ngspice loads in a fraction of the time of .lib
+MODELS = ngspice.models(corners.corner("tt_025C_1v80"))
 sys.path.insert(0, str(ROOT / "benches"))
 import retention  # noqa: E402
 
@@ -17,7 +21,6 @@ DECK = ROOT / "benches" / "retention_tspcff_1.sp"
 SCRIPT = ROOT / "benches" / "retention.py"
 SYNTHETIC = ROOT / "tests" / "cases" / "retention_synthetic_run.txt"
 NETLIST = ROOT / "build" / "extracted" / "aglet_tspcff_1.spice"
-MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 VDD = 1.8
 TEMP = 125
 
@@ -234,15 +237,13 @@ def run_deck(folder, text):
     """An ngspice run of a deck on the extracted cell at tt and 125 C, as signoff would make it: the output."""
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is not on PATH")
-    if not MODELS.is_file():
-        pytest.fail(f"no sky130A models at {MODELS}")
     if not NETLIST.is_file():
         pytest.fail(f"{NETLIST.relative_to(ROOT)} is missing: run make views and "
                     "signoff extract signoff/aglet.toml aglet_tspcff_1 before the tests")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     title, rest = text.split("\n", 1)
-    (folder / "deck.sp").write_text(f"{title}\n.lib {MODELS} tt\n.temp {TEMP}\n.include {NETLIST}\n{rest}")
+    (folder / "deck.sp").write_text(f"{title}\n{MODELS}\n.temp {TEMP}\n.include {NETLIST}\n{rest}")
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     output = done.stdout + done.stderr
     (folder / "run.log").write_text(output)
