@@ -20,6 +20,20 @@ build/characterise/CELL/CORNER/ with `num_threads=1`. A pool of `nproc` workers 
 Inputs are straight ramps whose 20% to 80% time is the slew, so an edge lasts slew / 0.6. Delays are taken at
 50% and slews from 20% to 80%, as in the kit. Liberty has no driver waveform, so signoff drives the same ramp.
 
+Each deck takes the corner's section of the kit's model library (sky130.lib.spice) into its own text, because
+`.lib` makes ngspice read every section, at about 5 s a process. The delay deck lets ngspice's truncation-error
+control choose the step, with reltol 1e-4, trtol 1 and chgtol 1e-17. The default chgtol of 10 fC is more charge
+than any node of a cell holds, so the control would never shorten a step. The step is bounded at 200 ps while
+nothing moves. tests/test_characterise.py runs an RC stand-in behind a 10 ps edge with the deck's own option and
+tran lines, and asks for the 50% point within 0.2 ps and the slew within 0.5 ps of the exact RC solution, in under a
+tenth of the points of a fixed 5 ps step. Without the tolerances the slew is more than 2 ps out. Every figure of
+results.json was compared with the former deck's fixed 5 ps step, at tt and ss on both cells, in runs that are not
+kept: delays moved by at most 0.22 ps, slews by 0.47 ps, capacitances by 0.24%, energies of 1 fJ or more by
+0.36%, and constraints and leakage not at all. Ten energies under 0.47 fJ moved by up to 10.4 aJ, and a run with
+a fixed 2.5 ps step put them nearer the new figures than the old. The constraint deck still runs each probe with a
+25 ps step, which leaves its figures up to 3.1 ps (median 0.62 ps) from a 5 ps step at tt; that miss stands in
+signoff/pending.
+
 The copies of the delay deck share their CLK and D waveforms, so that they share breakpoints. The circuit has one
 time axis, so copies with edges of their own would each add their edges' breakpoints and short steps to every
 copy's run, and the cost would grow with the copy count times the edge count rather than with the copy count
@@ -53,7 +67,10 @@ and each pulse width is the greater of the capture of a 1 and of a 0.
 ### Energy
 
 The supply charge is integrated over a window around each event, from just before its ramp to just before the
-next event's ramp, and the energy is that charge times VDD, less the running leakage over the window. The tables
+next event's ramp, and the energy is that charge times VDD, less the running leakage over the window. The charge
+is read from a running trapezoidal integral of each source's current (`integ`), at the window's two ends. The
+measure `integ` uses Simpson's rule over equal steps, which turns the small ringing of the current between edges
+into charge. The tables
 follow the kit's convention, so that a power tool that adds the pin tables, as OpenSTA's `report_power` does,
 counts every edge once.
 
@@ -90,7 +107,7 @@ dfxtp_1, 3.8 and 5.0 fJ for aglet_tspcff_1 (tt, 50 ps). The cross-check below sh
 
 signoff's arcs check measures D's energy with CLK held still, so it sees only D's own window. It compares one of
 D's two groups in each cell. For aglet_tspcff_1 it takes "!CLK", whose next-edge share is small, and passes. For
-dfxtp_1 it takes "CLK" and fails at both corners: 34.47 fJ in our tables (rise plus fall, tt, 10 ps) against
+dfxtp_1 it takes "CLK" and fails at both corners: 34.49 fJ in our tables (rise plus fall, tt, 10 ps) against
 5.19 to 5.44 fJ that it measures, and 26.2 against 4.40 to 4.60 fJ at ss. That item stands in `signoff/pending`
 as a tool row, and the power cross-check, which compares whole cycles, stands in for it.
 
@@ -152,16 +169,16 @@ table: CLK slew 0.01 ns and 0.5 fF on Q, and D slew 0.01 ns for setup and hold.
 | figure | aglet_tspcff_1 | dfxtp_1 |
 |---|---|---|
 | area | 15.01 um2 | 20.02 um2 |
-| CLK to Q, Q rising | 96.3 ps | 269.2 ps |
-| CLK to Q, Q falling | 147.0 ps | 265.2 ps |
+| CLK to Q, Q rising | 96.5 ps | 269.2 ps |
+| CLK to Q, Q falling | 147.2 ps | 265.2 ps |
 | setup, D rising | 2.3 ps | 50.8 ps |
 | setup, D falling | 183.6 ps | 103.3 ps |
 | hold, D rising | 39.1 ps | -28.5 ps |
 | hold, D falling | -90.6 ps | -46.8 ps |
 | minimum pulse width, CLK high | 80.5 ps | 168.7 ps |
 | minimum pulse width, CLK low | 177.3 ps | 208.2 ps |
-| CLK capacitance | 2.657 fF | 1.794 fF |
-| D capacitance | 1.486 fF | 1.678 fF |
+| CLK capacitance | 2.658 fF | 1.794 fF |
+| D capacitance | 1.488 fF | 1.678 fF |
 | cell_leakage_power | 307.6 nW (long stop), 6.8 pW running | 8.4 pW |
 
 The TSPC flip-flop is fast but costs the clock 50% more capacitance than dfxtp_1, whose clock drives one small
@@ -178,7 +195,7 @@ kit's Liberty of the same corner, and its logic, liberty and arcs checks simulat
 
 | corner | median error of delays and slews | verdict |
 |---|---|---|
-| tt_025C_1v80 | 5.23% over 100 entries | pass (at most 10%) |
+| tt_025C_1v80 | 5.11% over 100 entries | pass (at most 10%) |
 | ss_100C_1v60 | 10.10% over 100 entries | not compared: the corner carries `unlike_kit`, with the evidence below |
 
 Signed medians by table, our figure against the kit's:
@@ -187,13 +204,15 @@ Signed medians by table, our figure against the kit's:
 |---|---|---|
 | cell_rise | +1.5% | -16.5% |
 | cell_fall | +5.3% | -8.3% |
-| rise_transition | +13.8% | -2.8% |
-| fall_transition | +0.7% | -17.5% |
+| rise_transition | +13.7% | -2.8% |
+| fall_transition | +0.1% | -17.5% |
 
 Constraints, whose definitions vary between characterisers, lie 11% (tt) and 15% (ss) from the kit's at the median,
 and the reference check does not judge them. The tt figures come from `signoff run signoff/reference.toml` in
-`bash .ci/run` on a clean clone at commit 98b5706, on 2 cores. The ss figures come from `signoff run --only reference` on a copy of that configuration without its
-`unlike_kit` line, run by hand at commit 98b5706 (the check prints no ss figure while the corner is set aside), and the signed medians were read from models/reference.CORNER.csv of those runs.
+`bash .ci/run` on a clean clone at commit c309976, on 2 cores. The ss figures come from `signoff run --only
+reference` on a copy of that configuration without its `unlike_kit` line, run by hand at commit 98b5706, before
+the delay deck's step changed (the check prints no ss figure while the corner is set aside). The signed medians
+were read from models/reference.CORNER.csv of those runs.
 
 At tt our tables lie close to the kit's, slightly slow. At ss every table is faster than the kit's, by 3% to 18%.
 signoff's arcs check, which simulates our tables again with the same models and netlist, passes every delay and
@@ -228,14 +247,14 @@ takes its power tables from the last, so the script reads the flip-flop from one
 | cell | Liberty | corner | bench a0 / a0.5 / a1 (fJ) | OpenSTA a0 / a0.5 / a1 (fJ) | worst error |
 |---|---|---|---|---|---|
 | aglet_tspcff_1 | ours | tt | 14.75 / 22.09 / 29.24 | 14.99 / 22.22 / 29.44 | 1.65% |
-| aglet_tspcff_1 | ours | ss | 11.57 / 17.46 / 23.21 | 11.73 / 17.51 / 23.30 | 1.38% |
-| sky130_fd_sc_hd__dfxtp_1 | ours, from the C-only extraction | tt | 48.70 / 69.74 / 90.72 | 48.82 / 69.31 / 89.81 | 1.01% |
-| sky130_fd_sc_hd__dfxtp_1 | ours, from the C-only extraction | ss | 38.50 / 54.92 / 71.27 | 38.57 / 54.65 / 70.72 | 0.77% |
+| aglet_tspcff_1 | ours | ss | 11.57 / 17.46 / 23.21 | 11.73 / 17.51 / 23.30 | 1.36% |
+| sky130_fd_sc_hd__dfxtp_1 | ours, from the C-only extraction | tt | 48.70 / 69.74 / 90.72 | 48.82 / 69.32 / 89.81 | 1.00% |
+| sky130_fd_sc_hd__dfxtp_1 | ours, from the C-only extraction | ss | 38.50 / 54.92 / 71.27 | 38.58 / 54.65 / 70.73 | 0.76% |
 | sky130_fd_sc_hd__dfxtp_1 | the kit's | tt | 48.70 / 69.74 / 90.72 | 46.25 / 58.91 / 71.58 | 21.1% |
 | sky130_fd_sc_hd__dfxtp_1 | the kit's | ss | 38.50 / 54.92 / 71.27 | 36.35 / 46.45 / 56.54 | 20.7% |
 
-The figures come from the command logs of `signoff run signoff/aglet.toml` and `signoff run
-signoff/reference.toml` in `bash .ci/run` on a clean clone at commit 98b5706, on 2 cores. The rows power_tspcff_1
+The figures come from the command logs of `signoff run signoff/reference.toml` in `bash .ci/run` on a clean clone
+at commit c309976, on 2 cores, and of `signoff run signoff/aglet.toml --only spec` run again on that clone's build. The rows power_tspcff_1
 (signoff/aglet.toml) and power_dfxtp_1 (signoff/reference.toml) bound the worst error of our Liberty at 5%. The kit Liberty's gap is the finding of design review R21, printed by the stretch row
 power_dfxtp_1_kit. Its tables come from another extraction, and its D tables hold only D's own window, so it falls
 short by 5% to 6% at activity 0 and by 21% at activity 1. The CLK part agrees within 1% for our Liberty and

@@ -108,12 +108,15 @@ catches an output that changes on the falling edge, which the second cannot see.
 
 The first point must follow the inputs of cycle i + 1. rst_n is asynchronous, so a reset in cycle i + 1 already
 clears word_valid and crc_ok there, and the model marks the outputs of cycle i so. The outputs then hold until edge
-i + 1, so one expected value serves both halves. At ss the routed block's outputs changed at most 1.97 ns after the
-edge at the port, in the gate-level run on the netlist and SDF from `make block` on these sources (read with a
-scratch monitor of the three outputs, not kept). The kit's ss Liberty gives sky130_fd_sc_hd__dfrtp_1 0.37 to
-0.53 ns from RESET_B falling to Q, for input slews of 28 to 79 ps and loads of 1.5 to 13.7 fF. The first point
-therefore lies over 1 ns after both, and 1 ns before the falling edge. The SDF that OpenSTA writes gives RESET_B to
-Q as 0 ns, so the gate-level run does not time the reset path itself.
+i + 1, so one expected value serves both halves. The SDF carries the reset flip-flops' RESET_B to Q delays
+(block/flow/sta.tcl), so the gate-level runs time the reset path too. At ss the routed block passes with the first
+point at 2.8 ns and fails at 2.6 ns, where a reset applied at 2 ns has not yet cleared crc_ok:
+
+    python3 block/run_rtl.py --out build/block/settle --netlist build/block/deser.v \
+        --sdf build/block/timing/ss_100C_1v60/deser.sdf --settle 2.8
+
+The default of 4 ns therefore lies over 1 ns after the last output change at ss, and 1 ns before the falling edge.
+These runs were made on the build of `bash .ci/run` at commit c309976.
 
 A difference, or an X or Z where the model gives a value, counts as one mismatch per comparison. The first ten
 print a line for each differing output, with the cycle and the half, for example
@@ -216,7 +219,7 @@ RTL run (seed 9, 269 frame pulses, 227 of them complete frames).
 
 ## Results
 
-From `make block` in `bash .ci/run` on a clean clone at commit 87c380a, on 2 cores. The flow is seeded, and a
+From `make block` in `bash .ci/run` on a clean clone at commit c309976, on 2 cores. The flow is seeded, and a
 rerun on the same sources gave the same figures.
 
 | figure | value |
@@ -232,12 +235,15 @@ block/flow/check_grid.tcl sums the LEF sizes of the placed cells. The flow's own
 
 | corner | setup slack (ns) | hold slack (ns) | shift_gate enable setup slack (ns) | word_gate enable setup slack (ns) |
 |---|---|---|---|---|
-| tt_025C_1v80 | 6.865 | 0.056 | 7.547 | 7.125 |
-| ss_100C_1v60 | 5.872 | 0.161 | 7.031 | 6.104 |
+| tt_025C_1v80 | 5.585 | 0.055 | 7.247 | 6.825 |
+| ss_100C_1v60 | 5.206 | 0.159 | 6.401 | 5.474 |
 
-The least hold slack at both corners is on the shift register's own chain, where one aglet_tspcff_1 drives the next
-with no logic between. The gate-level runs at tt and ss agree with the model in all 6623 cycles (261 frame pulses,
-219 complete frames).
+OpenSTA times the reset flip-flops' clear arcs (`sta_preset_clear_arcs_enabled`), so rst_n's paths through
+RESET_B to Q are in the setup figures and set the worst one at both corners (to the port crc_ok at tt, to crc_1 at
+ss), and the SDF gives the gate-level runs their RESET_B to Q delays. Recovery and removal at RESET_B are checked
+too. The least hold slack at both corners is on the shift register's own chain, where one aglet_tspcff_1 drives
+the next with no logic between. The gate-level runs at tt and ss agree with the model in all 6784 cycles (269
+frame pulses, 227 complete frames).
 
 The clock tree has 17 cells (13 clkbuf_4 in the four trees, two clkbuf_4 that delay the ungated clock to match the
 gated ones, and two load cells), and they switch every period. Their share of the block's energy is for `make block-energy`, which is not
