@@ -307,8 +307,8 @@ Review of the work filed after the first routed block
 -----------------------------------------------------
 
 A third review read the requirements, the plan and the items filed after the
-first routed block. Its finding on the power cross-check is kept here. The
-others belong to later items and come with them.
+first routed block. Its findings on CI time and on the power cross-check are
+kept here. The others belong to later items and come with them.
 
 .. list-table::
    :header-rows: 1
@@ -319,6 +319,24 @@ others belong to later items and come with them.
      - Severity
      - Fix
      - Covered by
+   * - R20
+     - CI with eight cells: characterisation and signoff's arcs check seemed
+       to cost about 4.3 minutes for each single-input cell on 2 cores, and
+       abutment junctions grow from 19 to 264, so the library as planned
+       would pass 60 minutes.
+     - high
+     - Take each check's time from report.json of a CI run on 2 cores,
+       project it to eight cells, cut the characteriser's own cost until
+       the projection fits within 50 minutes, and give each cell a CI time
+       allowance.
+     - ``doc/characterisation.md``, section CI time with eight cells: the
+       run at c309976 took 461 s, and its parts project to 35.1 minutes
+       with eight cells (14 cell weights). The arcs check takes 5.0 s alone
+       on the CI build; in the whole run its 77 s count time waiting beside
+       the benches. The characteriser fell from 195 s to 98 s (model
+       sections, the delay deck's step control). The allowances stand in
+       ``signoff/pending`` (plan:budget:ci_eight_cells), and every later
+       cell item reports its CI time against them.
    * - R21
      - The power cross-check compared OpenSTA's ``report_power`` with the
        kit's dfxtp_1 Liberty against the energy bench on the extracted

@@ -147,19 +147,75 @@ them it keeps all eight states, and a driven node named at the wrong level stops
 
 ## Run time
 
-`taskset -c 6,7 .venv/bin/python -m aglet.characterise aglet_tspcff_1 sky130_fd_sc_hd__dfxtp_1` at commit 98b5706
-on this 8-core machine, held to 2 cores, took 207 s for both cells at both corners, in 12 ngspice processes, 2 at a
-time. Each process spends about 10 s loading the models. The delay deck's 5 ps time step, kept for 2 ps accuracy on
-the fastest slews, is most of it, and its 17 CLK edges simulate 87 ns where the earlier deck's 10 simulated 52 ns.
-The characterisation step of the CI run at that commit took 195 s. aglet_tspcff_1 alone
-takes 164 s of process time, about 82 s on 2 cores, so eight cells of its size and the reference flip-flop would
-take about 12.3 minutes on 2 cores, against the plan's 12. That overrun stands in signoff/pending.
+The characterisation step of `bash .ci/run` on a clean clone at commit c309976, held to 2 cores of this machine,
+took 98 s for both cells at both corners, in 12 ngspice processes, 2 at a time. At commit 98b5706, before the
+model sections and the step control, the same step took 195 s.
 
 | process | aglet_tspcff_1 tt | aglet_tspcff_1 ss | dfxtp_1 tt | dfxtp_1 ss |
 |---|---|---|---|---|
-| delay | 50 s | 50 s | 74 s | 73 s |
-| constraint | 23 s | 28 s | 43 s | 44 s |
-| leakage | 7 s | 6 s | 6 s | 6 s |
+| delay | 15 s | 14 s | 26 s | 26 s |
+| constraint | 21 s | 23 s | 32 s | 35 s |
+| leakage | 1 s | 1 s | 1 s | 1 s |
+
+The constraint deck is now the larger part. Its probes keep the 25 ps step (see Method).
+
+## CI time with eight cells
+
+The whole of `bash .ci/run` at commit c309976 took 461 s on 2 cores (7.7 minutes). The plan's library has eight
+cells, and the projection below scales each part of that run by what it grows with. Time in the signoff run is
+taken from report.json of that run and, for each check, from `signoff run signoff/aglet.toml --only CHECK` on the
+same build, because in the whole run the checks share the 2 cores and a check's seconds count the time it waits
+beside the benches (arcs reads 77.0 s in the whole run and 5.0 s alone). The whole signoff run took 124 s, less
+than the sum of its parts, so summing them overstates it.
+
+Cells are weighed by their data pins and arcs against aglet_tspcff_1: 1 for aglet_tspcff_1, aglet_tspcff_2,
+aglet_plat_1 and aglet_spff_1, 2 for aglet_tspcffr_1 (the reset arcs, recovery and removal), aglet_plat2_1 and
+aglet_spffe_1 (DE), and 4 for aglet_plat4_1. That gives 14 cell weights for 8 cells. The three TSPC cells have
+retention and glitch benches, aglet_tspcffr_1's retention counting 1.5 for its release cases, and the three pulsed
+latches have pulse and hold benches, weighted 7 in all. Bench time is the benches' process time halved, since
+signoff runs them two at a time. Abutment was timed alone with more kit cells in `abuts`, on the same build: 19, 83
+and 203 junctions took 5, 7 and 10 s, which is about 4.4 s and 0.027 s a junction, and the plan's eight cells make
+264 junctions.
+
+| part | at c309976 (1 cell) | grows with | eight cells |
+|---|---|---|---|
+| install (apt, pip, venv) | 10 s | nothing; the plan's 3 minutes are taken | 180 s |
+| views, extraction, round trip | 8 s | cells, 6 s each | 50 s |
+| unit tests | 107 s | 10 s a cell, and 65 s for each whole retention deck | 307 s |
+| characterisation | 98 s (75 + 121 s of process time) | 37.5 s a cell weight, and the reference's 60.5 s | 586 s |
+| block (synthesis, RTL run, flow, timing, gate-level runs) | 87 s | nothing | 87 s |
+| reference signoff run | 26 s | nothing | 26 s |
+| retention benches | 151.6 s of process time | 75.8 s a TSPC cell | 265 s |
+| energy and power benches | 35.7 s of process time | 17.9 s a cell weight | 250 s |
+| energy_dfxtp_1 and glitch benches | 31.3 s of process time | glitch 0.6 s a TSPC cell | 17 s |
+| pulse and hold benches | none yet | about an energy bench each, 19.3 s a pulsed-latch weight | 135 s |
+| arcs, logic, liberty | 5.0, 2.1, 0.3 s alone | cell weights | 104 s |
+| drc, lvs, pex, lef, original | 4.1, 0.5, 1.0, 0.9, 0.6 s alone | cells | 57 s |
+| abutment | 4.3 s alone (19 junctions) | junctions | 12 s |
+| routed, rebuilt | 6.6, 0.0 s alone | nothing | 8 s |
+| faults | 8.7 s alone (3 faults) | the pulse generator fault, estimated at 10 s | 19 s |
+| **total** | **461 s run, 480 s by this model** | | **2103 s, 35.1 minutes** |
+
+The model gives 480 s for the run as it stands, against 461 s measured, so it errs on the long side. The projection
+of 35.1 minutes fits within 50, and within the plan's 60 with room for the other corners. By part, against the plan:
+characterisation 9.8 minutes (12 allowed), signoff 14.9 minutes with the reference run (25 allowed), the block 1.5
+(6), and the unit tests 5.1 minutes against 2, which stays a miss in signoff/pending.
+
+Each later cell item reports its own CI time on 2 cores, as the whole run after it less the whole run before it,
+against this allowance, which is the projection's share for that cell rounded up:
+
+| cell | weight | benches beyond energy and power | allowance |
+|---|---|---|---|
+| aglet_tspcff_2 | 1 | retention, glitch | 4.0 minutes |
+| aglet_tspcffr_1 | 2 | retention (1.5), glitch | 5.5 minutes |
+| aglet_plat_1 | 1 | pulse, hold | 2.0 minutes |
+| aglet_plat2_1 | 2 | pulse, hold | 4.0 minutes |
+| aglet_plat4_1 | 4 | pulse, hold | 8.0 minutes |
+| aglet_spff_1 | 1 | none | 1.5 minutes |
+| aglet_spffe_1 | 2 | none | 3.0 minutes |
+
+The allowances add up to 28 minutes, so the run stays near 38.5 minutes with the 3 minutes of install, even if
+every cell uses all of its own.
 
 ## aglet_tspcff_1 beside sky130_fd_sc_hd__dfxtp_1 at tt
 
