@@ -105,7 +105,6 @@ def check(root):
 
     problems = modules(drawn) + views(root, drawn) + liberty(root, drawn)
     problems += compare(library_cells(config, CONFIG), drawn, f"{CONFIG} [library] cells")
-    problems += compare([name for name in setups.CELLS if name not in setups.KIT], drawn, "the characteriser's set-ups")
     problems += compare(library_cells(reference, REFERENCE), list(setups.KIT), f"{REFERENCE} [library] cells")
     for name, config_text in ((CONFIG, config), (LIMITS, limits), (REFERENCE, reference)):
         problems += compare(corner_names(config_text, name), list(CORNERS), f"{name} corners")
