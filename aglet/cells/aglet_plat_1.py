@@ -14,9 +14,9 @@ def widths():
     for stage in range(1, STAGES + 1):
         table.update({f"Xp_mid{stage}": 420, f"Xn_mid{stage}": 420, f"Xp_tap{stage}": 420, f"Xn_tap{stage}": 420})
     table.update({
-        "Xp_nand_clk": 420, "Xp_nand_tap": 640, "Xn_nand_clk": 840, "Xn_nand_tap": 840,
+        "Xp_nand_clk": 420, "Xp_nand_tap": 640, "Xn_nand_clk": 1000, "Xn_nand_tap": 1000,
         "Xp_p": 420, "Xn_p": 420,
-        "Xp_in_d": 840, "Xp_in_pb": 840, "Xn_in_p": 420, "Xn_in_d": 420,
+        "Xp_in_d": 840, "Xp_in_pb": 840, "Xn_in_p": 640, "Xn_in_d": 640,
         "Xp_m": 420, "Xn_m": 420,
         "Xp_keep_m": 420, "Xp_keep_p": 420, "Xn_keep_pb": 420, "Xn_keep_m": 420,
         "Xp_q": 420, "Xn_q": 420,
@@ -29,11 +29,13 @@ FINGER = W["Xn_nand_clk"] // 2  # each NAND nfet is two fingers, too wide for on
 
 # GATE COLUMNS (nm), from the CLK column
 CLOCK = 0           # tap0 inverter on top, the NAND's CLK pfet and first CLK finger below
-D_GATE = 550
-PB_GATE = 1290      # p inverter below, input pfet on top, then a jog to the keeper nfet
-P_GATE = 1840       # keeper pfet on top, contacted below the middle rail
-M_GATE = 2200
-N_GATE = 2760       # m inverter on top, Q inverter below; far enough right for its pad's npc to clear the side
+D_GATE = 550        # input pair on top, contacted in the bottom half
+D_PAD = 695         # in the bottom half, between the NAND pfets and the p inverter
+P_PAD = 970         # the input nfet's p contact, midway between the D and pb poly
+PB_GATE = 1390      # p inverter below, input pfet on top, then a jog to the keeper nfet
+P_GATE = 1940       # keeper pfet on top, contacted below the middle rail
+M_GATE = 2300
+N_GATE = 2860       # m inverter on top, Q inverter below; far enough right for its pad's npc to clear the side
 TAP_FINGERS = (-480, 860)
 CLOCK_FINGERS = (0, 430)
 STAGE_STEP = 950    # from a gate to the input gate of the next stage, across a diffusion break
@@ -46,13 +48,17 @@ HALF = draw.CUT // 2
 BOTTOM_N, BOTTOM_P = EDGE, MIDDLE - EDGE
 TOP_P, TOP_N = MIDDLE + EDGE, HEIGHT - EDGE
 ROUTE_LOW, ROUTE_MID, ROUTE_HIGH = 3695, 4100, 4490   # top channel
-CLOCK_Y, D_Y, JOG_Y, P_PAD_Y = 4170, 4250, 3945, 4420
-BRIDGE_Y, PD_Y, TAP_Y, PB_Y, P_Y, Q_Y = 805, 865, 1285, 1625, 930, 1530   # bottom channel
+CLOCK_Y, JOG_Y, P_PAD_Y, STUB_Y = 4250, 3945, 4290, 4305
+BRIDGE_Y, PD_Y, TAP_Y, PB_Y, P_Y, Q_Y, D_Y = 885, 905, 1335, 1675, 930, 1530, 2210   # bottom half
 
 OVERHANG = 250      # diffusion past a wide gate before it steps down (poly.7)
 NPC_GAP = 270       # npc.2
 EDGE_MARGIN = 135   # diffusion to a side, half of diff/tap.3
 PB_VIA_Y = 525      # lowest mcon whose met1 clears the VGND rail
+
+# PIN SPANS (nm), from the CLK column
+CLOCK_PIN = (40, 480)
+D_PIN = (D_PAD - 225, D_PAD + 225)
 
 
 def storage(clock, data, output):
@@ -76,7 +82,7 @@ def drop():
 
 
 def placement():
-    """(sites, x of the CLK column), with a track point inside the CLK pin."""
+    """(sites, x of the CLK column), with a track point inside the CLK and D pins."""
     stages = chain()
     diffusion = (stages[-1][1] if stages else TAP_FINGERS[0]) - draw.REACH
     # The drop crosses the middle band, where li1 keeps 170 nm from the sides
@@ -86,10 +92,10 @@ def placement():
     while True:
         options = []
         for start in range(left, right - sites * SITE_WIDTH - 1, -5):
-            for k in range(sites + 1):
-                track = start + TRACK_X[0] + k * TRACK_X[1]
-                if CLOCK + 60 <= track <= CLOCK + 255:
-                    options.append((abs(track - CLOCK - 125), -start))
+            tracks = [start + TRACK_X[0] + k * TRACK_X[1] for k in range(sites)]
+            inside = [[t for t in tracks if low + 20 <= t <= high - 20] for low, high in (CLOCK_PIN, D_PIN)]
+            if all(inside):
+                options.append((abs(inside[0][0] - CLOCK - 125), -start))
         if options:
             return sites, min(options)[1]
         sites += 1
@@ -218,11 +224,11 @@ def generate():
     q = m = N_GATE + 215   # drains of the Q inverter below and the m inverter on top
 
     # TOP STRIPS: tap0 inverter, latch and m inverter, with the stages on the left
-    top_gates = [(CLOCK, W["Xp_tap0"]), (D_GATE, W["Xp_in_d"]), (PB_GATE, W["Xp_in_pb"]),
-                 (P_GATE, W["Xp_keep_p"]), (M_GATE, W["Xp_keep_m"]), (N_GATE, W["Xp_m"])]
+    top_gates = [(CLOCK, "Xp_tap0", "Xn_tap0"), (D_GATE, "Xp_in_d", "Xn_in_d"), (PB_GATE, "Xp_in_pb", "Xn_in_p"),
+                 (P_GATE, "Xp_keep_p", "Xn_keep_pb"), (M_GATE, "Xp_keep_m", "Xn_keep_m"), (N_GATE, "Xp_m", "Xn_m")]
     top_contacts = [x(c) for c in (CLOCK - 215, rail, spine, right_rail, m)]
-    p_high = strip(cell, "pdiff", [(x(g), w) for g, w in top_gates], top_contacts, TOP_P, True, [x(rail)])
-    n_high = strip(cell, "ndiff", [(x(g), W["Xn_tap0"]) for g, _ in top_gates], top_contacts, TOP_N, False)
+    p_high = strip(cell, "pdiff", [(x(g), W[p]) for g, p, _ in top_gates], top_contacts, TOP_P, True, [x(rail)])
+    n_high = strip(cell, "ndiff", [(x(g), W[n]) for g, _, n in top_gates], top_contacts, TOP_N, False)
     for number, (first, second) in enumerate(stages, 1):
         ends = [x(c) for c in (second - 215, second + PAIR // 2, first + 215)]
         p_high.update(strip(cell, "pdiff", [(x(second), W[f"Xp_tap{number}"]), (x(first), W[f"Xp_mid{number}"])],
@@ -263,8 +269,8 @@ def generate():
     # One column from the tap0 inverter down through the NAND's CLK pfet to its bridged fingers
     draw.column(cell, x(CLOCK), BOTTOM_N + FINGER, TOP_N - W["Xn_tap0"])
     cell.rect("poly", x(clock_left) - draw.GATE // 2, BRIDGE_Y - 75, x(clock_right) + draw.GATE // 2, BRIDGE_Y + 75)
-    pad(CLOCK + 125, CLOCK_Y)
-    clock_pin = (x(CLOCK + 40), CLOCK_Y - HALF - draw.LI_END, x(CLOCK + 275), CLOCK_Y + HALF + draw.LI_END)
+    pad(CLOCK + 125, CLOCK_Y, "y")
+    clock_pin = (x(CLOCK + CLOCK_PIN[0]), CLOCK_Y - HALF, x(CLOCK + CLOCK_PIN[1]), CLOCK_Y + HALF)
     li(cell, *clock_pin)
 
     # DELAY CHAIN
@@ -320,19 +326,24 @@ def generate():
 
     # p
     # The keeper pfet's column comes down to the inverter's drains. A riser through the input pfets'
-    # stack node takes p up to the input nfet, on a pad beside it to keep clear of the n spine.
+    # stack node takes p up to the input nfet. Between the pb jog (poly.2) and the wide nfet (licon.14) the
+    # nfet's column has no room for a contact, so the pad stands to the left and a stub joins it to the column.
     upright(cell, x(inverter_right), n_low[x(inverter_right)], P_Y)
     across(cell, P_Y, x(inverter_left), x(P_GATE))
     pad(P_GATE, P_Y, "x")
     draw.column(cell, x(P_GATE), P_Y, TOP_P)
-    upright(cell, x(inverter_left), P_Y, P_PAD_Y + HALF)
-    pad(PB_GATE - 125, P_PAD_Y, "y")
-    draw.column(cell, x(PB_GATE), P_PAD_Y - 165, TOP_N - W["Xn_in_p"])
+    upright(cell, x(inverter_left), P_Y, P_PAD_Y)
+    across(cell, P_PAD_Y, x(P_PAD), x(inverter_left))
+    pad(P_PAD, P_PAD_Y, "x")
+    cell.rect("poly", x(P_PAD), STUB_Y - 75, x(PB_GATE), STUB_Y + 75)
+    draw.column(cell, x(PB_GATE), STUB_Y - 75, TOP_N - W["Xn_in_p"])
 
     # D
-    draw.column(cell, x(D_GATE), TOP_P, TOP_N)
-    pad(D_GATE + 60, D_Y)
-    d_pin = (x(D_GATE - 105), D_Y - HALF, x(D_GATE + 270), D_Y + HALF)
+    # Beside the wide input pair the top channel has room only for the CLK and p pads, so the D column runs
+    # down past the middle rail to its pad
+    draw.column(cell, x(D_GATE), D_Y, TOP_N)
+    pad(D_PAD, D_Y)
+    d_pin = (x(CLOCK + D_PIN[0]), D_Y - HALF, x(CLOCK + D_PIN[1]), D_Y + HALF)
     li(cell, *d_pin)
 
     # n
