@@ -68,8 +68,8 @@ module deser (
     aglet_tspcff_1 shift_15 (.CLK(shift_clock), .D(shift[14]), .Q(shift[15]));
 
     // OUTPUT WORD
-    // Stand-ins for the pulsed latches: aglet_plat4_1 for bits 15:12, 11:8 and 7:4, aglet_plat2_1 for bits 3:2,
-    // and aglet_plat_1 for bit 1 and for bit 0.
+    // Stand-ins for the pulsed latches still to come: aglet_plat4_1 for bits 15:12, 11:8 and 7:4, and
+    // aglet_plat2_1 for bits 3:2.
     sky130_fd_sc_hd__dfxtp_1 word_15 (.CLK(word_clock), .D(shift[15]), .Q(word[15]));
     sky130_fd_sc_hd__dfxtp_1 word_14 (.CLK(word_clock), .D(shift[14]), .Q(word[14]));
     sky130_fd_sc_hd__dfxtp_1 word_13 (.CLK(word_clock), .D(shift[13]), .Q(word[13]));
@@ -84,8 +84,8 @@ module deser (
     sky130_fd_sc_hd__dfxtp_1 word_4  (.CLK(word_clock), .D(shift[4]), .Q(word[4]));
     sky130_fd_sc_hd__dfxtp_1 word_3  (.CLK(word_clock), .D(shift[3]), .Q(word[3]));
     sky130_fd_sc_hd__dfxtp_1 word_2  (.CLK(word_clock), .D(shift[2]), .Q(word[2]));
-    sky130_fd_sc_hd__dfxtp_1 word_1  (.CLK(word_clock), .D(shift[1]), .Q(word[1]));
-    sky130_fd_sc_hd__dfxtp_1 word_0  (.CLK(word_clock), .D(shift[0]), .Q(word[0]));
+    aglet_plat_1             word_1  (.CLK(word_clock), .D(shift[1]), .Q(word[1]));
+    aglet_plat_1             word_0  (.CLK(word_clock), .D(shift[0]), .Q(word[0]));
 
     // BIT COUNTER
     // Stand-ins for aglet_tspcffr_1

@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -9,6 +10,7 @@ from aglet.characterise import corners
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = cells.CELLS[0]
+LISTED = re.search(r"^cells = \[.*\]$", (ROOT / "signoff" / "aglet.toml").read_text(), re.M).group(0)
 
 
 @pytest.fixture
@@ -68,17 +70,17 @@ def test_cell_missing_from_a_liberty_corner_fails(root):
 
 
 def test_cell_missing_from_signoff_fails(root):
-    edit(root / "signoff" / "aglet.toml", f'cells = ["{CELL}"]', "cells = []")
+    edit(root / "signoff" / "aglet.toml", LISTED, "cells = []")
     assert any("signoff/aglet.toml [library] cells lacks" in problem for problem in problems(root))
 
 
 def test_extra_cell_in_signoff_fails(root):
-    edit(root / "signoff" / "aglet.toml", f'cells = ["{CELL}"]', f'cells = ["{CELL}", "aglet_other_1"]')
+    edit(root / "signoff" / "aglet.toml", LISTED, LISTED[:-1] + ', "aglet_other_1"]')
     assert any("aglet_other_1" in problem for problem in problems(root))
 
 
 def test_cell_named_twice_fails(root):
-    edit(root / "signoff" / "aglet.toml", f'cells = ["{CELL}"]', f'cells = ["{CELL}", "{CELL}"]')
+    edit(root / "signoff" / "aglet.toml", LISTED, LISTED[:-1] + f', "{CELL}"]')
     assert any("twice" in problem for problem in problems(root))
 
 
@@ -137,7 +139,7 @@ def test_garbled_configuration_fails(root):
 
 
 def test_configuration_without_cells_list_fails(root):
-    edit(root / "signoff" / "aglet.toml", f'cells = ["{CELL}"]', f'cell_list = ["{CELL}"]')
+    edit(root / "signoff" / "aglet.toml", LISTED, "cell_" + LISTED.replace("cells", "list", 1))
     with pytest.raises(inventory.InventoryError, match="no \\[library\\] cells list"):
         problems(root)
 

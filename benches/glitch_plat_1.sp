@@ -1,0 +1,7 @@
+glitch_plat_1: wrong-way Q excursion of aglet_plat_1 through CLK edges with D = Q held
+.param vdd=1.8
+.subckt glitch_dut CLK D VGND VNB VPB VPWR Q
+Xcell CLK D VGND VNB VPB VPWR Q aglet_plat_1
+.ends glitch_dut
+.include benches/glitch_cycle.inc
+.end

@@ -55,7 +55,7 @@ it needs no reset. It holds its value while idle.
 | register | bits | instances | cell now | cell later |
 |---|---|---|---|---|
 | shift register | 16 | shift_0 to shift_15, on shift_gate | aglet_tspcff_1 | aglet_tspcff_1 and aglet_tspcff_2 |
-| output word | 16 | word_0 to word_15, on word_gate | sky130_fd_sc_hd__dfxtp_1 | aglet_plat4_1 (bits 15:4), aglet_plat2_1 (bits 3:2), aglet_plat_1 (bits 1 and 0) |
+| output word | 16 | word_0 to word_15, on word_gate | aglet_plat_1 (word_1, word_0), sky130_fd_sc_hd__dfxtp_1 (the others) | aglet_plat4_1 (bits 15:4), aglet_plat2_1 (bits 3:2), aglet_plat_1 (bits 1 and 0) |
 | bit counter | 5 | count_0 to count_4 | sky130_fd_sc_hd__dfrtp_1 | aglet_tspcffr_1 |
 | CRC | 8 | crc_0 to crc_7 | sky130_fd_sc_hd__dfxtp_1 | aglet_spffe_1, with DE holding the register while idle |
 | word_valid, crc_ok | 2 | word_valid_flop, crc_ok_flop | sky130_fd_sc_hd__dfrtp_1 | the same |
