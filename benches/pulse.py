@@ -216,8 +216,8 @@ def pulse_lines(tag, slew, vdd, stages):
 
 
 def probe_run(slew, vdd):
-    """One run with both probe pulses at the width in 'probe' (ns), leaving 'passed' and 'gate' (s), the wider of
-    the two gate pulses at p. A probe narrower than its ramps is a triangle through the same 50% points."""
+    """One run with both probe pulses at the width in 'probe' (ns), leaving 'passed' and the two gate pulses at p
+    (s). A probe narrower than its ramps is a triangle through the same 50% points."""
     r, mid, high = ramp(slew), f"{vdd / 2:.6g}", f"{vdd:.6g}"
     data = [(0, 0), (seconds(DATA_HIGH), 0), (seconds(DATA_HIGH + ramp(SHARP)), high),
             (seconds(DATA_LOW), high), (seconds(DATA_LOW + ramp(SHARP)), 0)]
@@ -235,38 +235,40 @@ def probe_run(slew, vdd):
               f"let top_level = {vdd:.6g} * (0.5 + probe / {2 * r:.6g})",
               f"if probe ge {r:.6g}", "  " + pwl("vclk", wide), "else", "  " + pwl("vclk", narrow), "end",
               f"tran 5p {READ_ZERO + 0.1:.6g}n 0 10p",
-              "let read_one = -1", "let read_zero = 2", "let gate_one = 0", "let gate_zero = 0",
+              "let read_one = -1", "let read_zero = 2", "let width_one = 0", "let width_zero = 0",
               f"meas tran read_one find v(q) at={READ_ONE}n",
               f"meas tran read_zero find v(q) at={READ_ZERO}n",
-              f"meas tran gate_one trig v(x1.p) val={mid} td={FIRST - r:.6g}n rise=1 targ v(x1.p) val={mid} td={FIRST - r:.6g}n fall=1",
-              f"meas tran gate_zero trig v(x1.p) val={mid} td={SECOND - r:.6g}n rise=1 targ v(x1.p) val={mid} td={SECOND - r:.6g}n fall=1",
+              f"meas tran width_one trig v(x1.p) val={mid} td={FIRST - r:.6g}n rise=1 targ v(x1.p) val={mid} td={FIRST - r:.6g}n fall=1",
+              f"meas tran width_zero trig v(x1.p) val={mid} td={SECOND - r:.6g}n rise=1 targ v(x1.p) val={mid} td={SECOND - r:.6g}n fall=1",
               f"let passed = (read_one gt {0.9 * vdd:.6g}) & (read_zero lt {0.1 * vdd:.6g})",
-              "let gate = gate_one",
-              "if gate_zero gt gate_one", "  let gate = gate_zero", "end",
+              # measures live in the run's plot, so what must outlive it is copied before destroy
+              "let gate_one = width_one", "let gate_zero = width_zero",
               "destroy all"]
     return lines
 
 
 def probe_lines(tag, slew, vdd):
     """A bisection on the CLK-high width of the two probe pulses, bounded by a count of runs, for the least width
-    that writes both values. The gate pulse at p of that probe is the minimum transparent time."""
+    that writes both values, with its two gate pulses at p."""
     run_lines = probe_run(slew, vdd)
     lines = [f"* PROBES AT {slew} NS", f"let probe = {WIDEST}"] + run_lines + [
-        f"let widest_passed_{tag} = passed", f"let tmin_{tag} = gate", f"let clock_{tag} = {WIDEST}",
+        f"let widest_passed_{tag} = passed", f"let one_{tag} = gate_one", f"let zero_{tag} = gate_zero",
+        f"let clock_{tag} = {WIDEST}",
         f"let lower = {NARROWEST}", f"let upper = {WIDEST}", "let turn = 0",
         f"while turn lt {TURNS}",
         "  let probe = (lower + upper) / 2"] + ["  " + line for line in run_lines] + [
         "  if passed",
-        "    let upper = probe", f"    let tmin_{tag} = gate", f"    let clock_{tag} = probe",
+        "    let upper = probe", f"    let one_{tag} = gate_one", f"    let zero_{tag} = gate_zero",
+        f"    let clock_{tag} = probe",
         "  else",
         "    let lower = probe",
         "  end",
         "  let turn = turn + 1",
         "end"]
-    return lines, [f"widest_passed_{tag}", f"tmin_{tag}", f"clock_{tag}"]
+    return lines, [f"widest_passed_{tag}", f"one_{tag}", f"zero_{tag}", f"clock_{tag}"]
 
 
-LOOP = ("measured", "probe", "lower", "upper", "turn", "passed", "gate", "top_level", "fall_from0", "fall_to0", "top0",
+LOOP = ("measured", "probe", "lower", "upper", "turn", "passed", "gate_one", "gate_zero", "top_level", "fall_from0", "fall_to0", "top0",
         "fall_from1", "fall_to1", "top1")
 
 
@@ -299,7 +301,8 @@ def figures(found, slews, stages, vdd):
     if take(found, "widest_passed_sharp") != 1:
         tmin = None
     else:
-        tmin = measure(found, "tmin_sharp")
+        # The wider gate pulse of the least probe, since that probe wrote both values
+        tmin = max(measure(found, "one_sharp"), measure(found, "zero_sharp"))
         printed += [("tmin_ps", tmin * 1e12, "minimum transparent time, the probe's gate pulse at p"),
                     ("probe_clock_ps", take(found, "clock_sharp") * 1e3, "CLK-high width of that probe")]
     for tag, slew in slews.items():

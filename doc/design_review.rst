@@ -49,7 +49,16 @@ stands in ``signoff/pending``.
      - A delay stage is one inverter pair, the pulse row is bounded from 1.25
        to 2.0, and the patched cell is run at ss before the fault is
        committed.
-     - Not yet covered: the ``[[fault]]`` entry for ``aglet_plat_1``.
+     - The ``[[fault]]`` entry ``plat_1_short_delay`` of ``signoff/aglet.toml``
+       (``tests/faults/plat_1_short_delay.patch``) removes the one delay
+       stage of ``aglet_plat_1`` from its generator and its CDL. At ss the
+       patched cell's pulse at p peaks at 0.039 V (0.01 ns CLK slew) and
+       0.294 V (1.0 ns), so the pulse bench prints a ratio of 0 at both,
+       against 1.64 and 1.67 for the drawn cell, and signoff's faults check
+       reports it caught by spec:pulse_plat_1 (CI run at ed81749). One stage
+       is drawn because with two the cell one stage short read 1.44 on the
+       schematic and would pass (``doc/plat_1_sizing.md``).
+       ``tests/test_pulse_bench.py`` runs the patched schematic too.
    * - R4
      - The planted fault has no build that regenerates only the patched cell,
        so signoff extracts the clean layout, or a nested ``make`` re-runs
@@ -57,7 +66,11 @@ stands in ``signoff/pending``.
      - high
      - ``make cell CELL=name`` rebuilds one cell's layout and LEF. The patch
        changes the generator and the CDL together.
-     - ``make cell`` exists. The fault entry that uses it is not yet covered.
+     - The fault entry ``plat_1_short_delay`` builds with
+       ``make cell CELL=aglet_plat_1``, and its patch changes
+       ``aglet/cells/aglet_plat_1.py`` (``STAGES``) and
+       ``cells/aglet_plat_1.cdl`` together, so signoff's LVS of the patched
+       copy matches (20 devices).
    * - R5
      - Eleven bisection rounds a search and 36 searches a cell and corner, at
        about 6 s of model loading per ngspice process, need over 19 minutes
@@ -135,7 +148,12 @@ stands in ``signoff/pending``.
      - medium
      - The cell table says four gates, the datasheet states the loss, and the
        least-energy claim rests on the shared cells.
-     - Not yet covered: ``aglet_plat_1`` is not drawn.
+     - The energy bench ``energy_plat_1`` on the extracted cell: 75.96,
+       86.90 and 97.51 fJ a cycle at tt at activity 0, 0.5 and 1, against
+       48.70, 70.07 and 91.39 fJ for the extracted dfxtp_1 (CI run at
+       ed81749, ``doc/energy.md``). The generator's six nodes switch every
+       cycle. ``doc/plat_1_sizing.md`` states the loss, and the datasheet
+       will too.
    * - R13
      - The shift register's clock-to-Q (about 70 ps) is shorter than the
        pulsed latches' transparency (to about 130 ps), so the word paths miss
@@ -307,8 +325,9 @@ Review of the work filed after the first routed block
 -----------------------------------------------------
 
 A third review read the requirements, the plan and the items filed after the
-first routed block. Its findings on CI time and on the power cross-check are
-kept here. The others belong to later items and come with them.
+first routed block. Its findings on CI time, on the power cross-check and on
+the pulse bench are kept here. R24 belongs to ``aglet_plat4_1`` and comes with
+it.
 
 .. list-table::
    :header-rows: 1
@@ -352,3 +371,37 @@ kept here. The others belong to later items and come with them.
        prints the kit Liberty's. ``power_tspcff_1`` of
        ``signoff/aglet.toml`` does the same for aglet_tspcff_1 with our
        Liberty. The figures are in ``doc/characterisation.md``.
+   * - R22
+     - The pulse-width cross-check measured the pulse again at the latch's
+       input pins, which in the flat extracted cell is the same net, so a
+       swapped edge or a wrong threshold agreed with itself. The minimum
+       transparent time had no second figure.
+     - medium
+     - Check the minimum transparent time against the cell's minimum
+       CLK-high pulse width, which signoff's arcs check re-simulates, and
+       the pulse width against the sum of the stage delays measured at the
+       chain's taps.
+     - ``benches/pulse.py`` (bench ``pulse_plat_1``) prints both, and the
+       rows ``pulse_plat_1_stage_sum`` and ``pulse_plat_1_transparent``
+       bound them at 15%. The CLK-high width of the least probe that
+       writes is 185.7 ps at ss against 187.5 ps in our Liberty (-0.96%),
+       and 121.8 against 121.1 ps at tt. The stage sum equals the width to
+       1e-4 ps at both corners, because in one run the stages share their
+       crossings with the width (``doc/plat_1_sizing.md``). The minimum
+       transparent time at p is printed beside them (+7.5% at ss).
+   * - R23
+     - The pulse ratio was judged at one sharp CLK edge, but the Liberty
+       admits CLK slews up to 1.0 ns, and at ss a slow edge moves the pulse
+       by about 100 ps for each 0.1 V between the NAND's and the first
+       inverter's thresholds.
+     - medium
+     - Print the ratio at a sharp edge and at the slowest CLK slew that the
+       Liberty admits, both judged by the row, or lower CLK's
+       max_transition.
+     - The pulse bench reads CLK's max_transition (1.0 ns) from the cell's
+       Liberty at each corner and prints the ratio at 0.01 ns and at that
+       slew. The NAND's nfets are wide enough that both thresholds meet:
+       at ss the pulse is 329.7 ps and 336.0 ps, ratios 1.64 and 1.67; at
+       tt 206.0 and 189.5 ps (CI run at ed81749). With equal 0.42 um
+       devices the schematic's pulse fell by 105 ps at ss
+       (``doc/plat_1_sizing.md``). max_transition stays at 1.0 ns.

@@ -141,7 +141,7 @@ def test_ports_follow_the_subckt_line(tmp_path):
 
 def found_values(**changes):
     values = {"peak_sharp": 1.6, "peak_slow": 1.6, "width_sharp": 180e-12, "width_slow": 190e-12,
-              "widest_passed_sharp": 1, "tmin_sharp": 120e-12, "clock_sharp": 0.118}
+              "widest_passed_sharp": 1, "one_sharp": 120e-12, "zero_sharp": 110e-12, "clock_sharp": 0.118}
     for tag in ("sharp", "slow"):
         width = values[f"width_{tag}"]
         values |= {f"stage_tap0_{tag}": -5e-12, f"stage_1_{tag}": 80e-12, f"nand_off_{tag}": 95e-12 + (width - 180e-12),
@@ -170,8 +170,14 @@ def test_pulse_that_writes_nothing_gives_ratio_zero():
     assert not [name for name, _, _ in lines if name == "tmin_ps"]
 
 
+def test_minimum_is_the_wider_gate_pulse_in_both_orders():
+    for one, zero in ((120e-12, 110e-12), (110e-12, 120e-12)):
+        lines = pulse.figures(found_values(one_sharp=one, zero_sharp=zero), {"sharp": 0.01, "slow": 1.0}, 1, 1.6)
+        assert [value for name, value, _ in lines if name == "tmin_ps"] == pytest.approx([120.0])
+
+
 @pytest.mark.parametrize("name, value", [("width_sharp", pulse.SENTINEL), ("stage_1_slow", pulse.SENTINEL),
-                                         ("tmin_sharp", pulse.SENTINEL), ("tmin_sharp", 0.0)])
+                                         ("one_sharp", pulse.SENTINEL), ("zero_sharp", 0.0)])
 def test_measure_that_found_nothing_fails(name, value):
     with pytest.raises(pulse.Unjudged, match=name):
         pulse.figures(found_values(**{name: value}), {"sharp": 0.01, "slow": 1.0}, 1, 1.6)

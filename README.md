@@ -13,11 +13,16 @@ CRC-8 check register.
 | cell | function | area (um2) | state |
 |---|---|---|---|
 | aglet_tspcff_1 | true single-phase clock D flip-flop, rising edge, 11 devices | 15.01 | layout, round trip, LEF, CDL, Liberty at tt and ss, Verilog with specify, energy bench, power cross-check |
+| aglet_plat_1 | pulsed latch with its own pulse generator, rising edge, 24 devices | 30.03 | layout, round trip, LEF, CDL, Liberty at tt and ss, Verilog with specify, pulse, glitch and energy benches, power cross-check |
 
-The area is the figure aglet_tspcff_1.area_um2 of `signoff run signoff/aglet.toml`.
+The areas are the figures CELL.area_um2 of `signoff run signoff/aglet.toml`.
 At tt, aglet_tspcff_1 takes 14.75, 22.09 and 29.24 fJ a cycle at data activity 0, 0.5 and 1, 0.30 to
 0.32 of what sky130_fd_sc_hd__dfxtp_1 takes from its extracted netlist (doc/energy.md, from the
 energy benches of `signoff run signoff/aglet.toml --only spec` at commit e79459b).
+aglet_plat_1 takes 75.96, 86.90 and 97.51 fJ, 1.56, 1.24 and 1.07 times the extracted dfxtp_1, because its
+pulse generator switches six nodes every cycle (CI run at ed81749). Its pulse at ss is 1.64 and 1.67 times the
+latch's minimum transparent time at CLK slews of 0.01 and 1.0 ns, and its hold is 300.8 ps longer than
+aglet_tspcff_1's at tt (doc/plat_1_sizing.md). Its setup is negative and its hold long, as for any pulsed latch.
 sky130_fd_sc_hd__dfxtp_1 takes 20.02 um2 in the kit's Liberty. Every other cell of the plan, and
 every view not listed above, stands in `signoff/pending` with its reason.
 
@@ -25,12 +30,13 @@ every view not listed above, stands in `signoff/pending` with its reason.
 
 block/ holds the block the library is built for: a 16-bit serial deserialiser
 with a CRC-8 check register, whose shift register is 16 aglet_tspcff_1 on a kit
-clock gate. Kit flip-flops stand in for the cells not drawn yet. It is placed and
+clock gate and whose output word's bits 1 and 0 are aglet_plat_1. Kit flip-flops
+stand in for the cells not drawn yet. It is placed and
 routed on aglet_dbl rows by OpenROAD-flow-scripts and passes signoff's routed
-check (DRC and LVS of the block). In `bash .ci/run` at commit 87c380a it has 115
-cells of 1382.58 um2 (taps and fill aside) in a core of 49.68 by 48.96 um, and at
-a clock period of 10 ns its worst setup and hold slack are 6.865 and 0.056 ns at
-tt_025C_1v80 and 5.872 and 0.161 ns at ss_100C_1v60. doc/deser.md has its ports,
+check (DRC and LVS of the block). In `bash .ci/run` at commit ed81749 it has 116
+cells of 1406.35 um2 (taps and fill aside) in a core of 49.68 by 48.96 um, and at
+a clock period of 10 ns its worst setup and hold slack are 5.587 and 0.055 ns at
+tt_025C_1v80 and 5.152 and 0.159 ns at ss_100C_1v60. doc/deser.md has its ports,
 registers, flow and results.
 
 ## Building

@@ -147,17 +147,18 @@ them it keeps all eight states, and a driven node named at the wrong level stops
 
 ## Run time
 
-The characterisation step of `bash .ci/run` on a clean clone at commit c309976, held to 2 cores of this machine,
-took 98 s for both cells at both corners, in 12 ngspice processes, 2 at a time. At commit 98b5706, before the
-model sections and the step control, the same step took 195 s.
+The characterisation step of `bash .ci/run` on a clean clone at commit ed81749, held to 2 cores of this machine,
+took 287 s for the three cells at both corners, in 18 ngspice processes, 2 at a time. At commit c309976, with
+aglet_tspcff_1 and dfxtp_1 alone, it took 98 s, and at commit 98b5706, before the model sections and the step
+control, 195 s.
 
-| process | aglet_tspcff_1 tt | aglet_tspcff_1 ss | dfxtp_1 tt | dfxtp_1 ss |
-|---|---|---|---|---|
-| delay | 15 s | 14 s | 26 s | 26 s |
-| constraint | 21 s | 23 s | 32 s | 35 s |
-| leakage | 1 s | 1 s | 1 s | 1 s |
+| process | aglet_plat_1 tt | aglet_plat_1 ss | aglet_tspcff_1 tt | aglet_tspcff_1 ss | dfxtp_1 tt | dfxtp_1 ss |
+|---|---|---|---|---|---|---|
+| delay | 93 s | 88 s | 19 s | 18 s | 34 s | 27 s |
+| constraint | 80 s | 79 s | 26 s | 26 s | 37 s | 40 s |
+| leakage | 2 s | 2 s | 1 s | 1 s | 1 s | 1 s |
 
-The constraint deck is now the larger part. Its probes keep the 25 ps step (see Method).
+The constraint deck is the larger part for the small cells. Its probes keep the 25 ps step (see Method).
 
 ## CI time with eight cells
 
@@ -217,29 +218,66 @@ against this allowance, which is the projection's share for that cell rounded up
 The allowances add up to 28 minutes, so the run stays near 38.5 minutes with the 3 minutes of install, even if
 every cell uses all of its own.
 
-## aglet_tspcff_1 beside sky130_fd_sc_hd__dfxtp_1 at tt
+### aglet_plat_1 against its allowance
+
+`bash .ci/run` on clean clones, each held to 2 cores of this machine on the same day, took 513 s at commit bbfac6a
+(before aglet_plat_1) and 818 s at commit ed81749 (with it). aglet_plat_1 added 305 s, 5.1 minutes against its
+allowance of 2.0, so the allowance is missed.
+
+| part | bbfac6a | ed81749 | added |
+|---|---|---|---|
+| unit tests | 144 s | 150 s | 6 s |
+| characterisation | 135 s | 287 s | 152 s |
+| block | 78 s | 91 s | 13 s |
+| reference signoff run | 22 s | 29 s | 7 s |
+| signoff run | 113 s | 239 s | 126 s |
+| install, views and round trip | 21 s | 22 s | 1 s |
+| **whole run** | **513 s** | **818 s** | **305 s** |
+
+In the signoff run the spec check went from 105 s to 215 s. Alone on one core each, the new benches took 37 and
+42 s (energy_plat_1 at ss and tt), 44 and 42 s (power_plat_1, which runs the energy deck again), 19 and 17 s
+(pulse_plat_1) and 4 s (glitch_plat_1 at each corner). The arcs check went from 77 s to 101 s and the faults check
+from 8 s to 23 s.
+
+The projection weighed aglet_plat_1 as one aglet_tspcff_1, but its characterisation took 340 s of process time
+(constraint decks 80 and 79 s, delay decks 93 and 88 s) against 89 s for aglet_tspcff_1 in the same run. A
+one-slew part of its tt delay deck, run alone, took 5944 accepted time points and 21803 Newton iterations in
+15.6 s, about 0.7 ms an iteration for 5 copies of 24 devices and their RC network. The cost grows with the size of
+the extracted netlist and with the switching inside the cell, not with data pins. aglet_plat4_1, with about 52 devices and four data pins, will cost several
+times what the weight of 4 gave it. The projection must be redone on device count before that cell is drawn. In a
+scratch run of the same one-slew deck, trtol=3 or reltol=3e-4 cut the time by about 1.7 times, and
+`.option bypass=1` changed nothing. A looser step control would change every table of every cell, so it is
+not taken here.
+
+## Our cells beside sky130_fd_sc_hd__dfxtp_1 at tt
 
 Read from lib/aglet__tt_025C_1v80.lib and the kit's sky130_fd_sc_hd__tt_025C_1v80.lib, at the first point of each
 table: CLK slew 0.01 ns and 0.5 fF on Q, and D slew 0.01 ns for setup and hold.
 
-| figure | aglet_tspcff_1 | dfxtp_1 |
-|---|---|---|
-| area | 15.01 um2 | 20.02 um2 |
-| CLK to Q, Q rising | 96.5 ps | 269.2 ps |
-| CLK to Q, Q falling | 147.2 ps | 265.2 ps |
-| setup, D rising | 2.3 ps | 50.8 ps |
-| setup, D falling | 183.6 ps | 103.3 ps |
-| hold, D rising | 39.1 ps | -28.5 ps |
-| hold, D falling | -90.6 ps | -46.8 ps |
-| minimum pulse width, CLK high | 80.5 ps | 168.7 ps |
-| minimum pulse width, CLK low | 177.3 ps | 208.2 ps |
-| CLK capacitance | 2.658 fF | 1.794 fF |
-| D capacitance | 1.488 fF | 1.678 fF |
-| cell_leakage_power | 307.6 nW (long stop), 6.8 pW running | 8.4 pW |
+| figure | aglet_tspcff_1 | aglet_plat_1 | dfxtp_1 |
+|---|---|---|---|
+| area | 15.01 um2 | 30.03 um2 | 20.02 um2 |
+| CLK to Q, Q rising | 96.5 ps | 254.7 ps | 269.2 ps |
+| CLK to Q, Q falling | 147.2 ps | 188.3 ps | 265.2 ps |
+| setup, D rising | 2.3 ps | -151.6 ps | 50.8 ps |
+| setup, D falling | 183.6 ps | -35.9 ps | 103.3 ps |
+| hold, D rising | 39.1 ps | 261.7 ps | -28.5 ps |
+| hold, D falling | -90.6 ps | 210.2 ps | -46.8 ps |
+| minimum pulse width, CLK high | 80.5 ps | 121.1 ps | 168.7 ps |
+| minimum pulse width, CLK low | 177.3 ps | 227.3 ps | 208.2 ps |
+| CLK capacitance | 2.658 fF | 3.212 fF | 1.794 fF |
+| D capacitance | 1.488 fF | 2.149 fF | 1.678 fF |
+| cell_leakage_power | 307.6 nW (long stop), 6.8 pW running | 16.0 pW | 8.4 pW |
 
 The TSPC flip-flop is fast but costs the clock 50% more capacitance than dfxtp_1, whose clock drives one small
 inverter. Its D-to-CLK window is wide for D falling, because stage 1 then charges x through two series hvt pfets.
 Energy per cycle beside dfxtp_1 is in doc/energy.md.
+
+The pulsed latch has a negative setup and a long hold, as a pulsed latch must: D may still change while the pulse
+holds the latch open after CLK rises, and must then stay until the pulse has ended. Its hold at ss is 414.8 ps (D
+rising) and 349.2 ps (D falling) at the same point. The pulse bench's hold penalty against aglet_tspcff_1 is given
+in doc/plat_1_sizing.md. The minimum CLK-low width is the time that the delay chain needs to recover, so that the
+next pulse is full length.
 
 ## Reference run on sky130_fd_sc_hd__dfxtp_1
 

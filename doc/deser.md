@@ -195,7 +195,7 @@ After the flow, block/flow/check_grid.tcl runs `check_power_grid` again on the r
 placed, and prints the block's size. The enable proof then runs once more, on the routed netlist, whose clock trees
 and resized cells the flow added after the proof on the synthesised one. The routed database and GDS are build/block/deser.odb and deser.gds, the
 [routed] entry of signoff/aglet.toml, so signoff runs Magic's and KLayout's DRC and LVS on them and checks that
-aglet_tspcff_1 is used as now drawn.
+aglet_tspcff_1 and aglet_plat_1, the row cells, are used as now drawn.
 
 block/flow/deser.sdc sets a clock period of 10 ns with 0.1 ns uncertainty, input and output delays of 2 ns, a
 sky130_fd_sc_hd__buf_4 driving each input and 10 fF on each output. It declares hold from the shift register to the
@@ -219,24 +219,23 @@ RTL run (seed 9, 269 frame pulses, 227 of them complete frames).
 
 ## Results
 
-From `make block` in `bash .ci/run` on a clean clone at commit c309976, on 2 cores. The flow is seeded, and a
+From `make block` in `bash .ci/run` on a clean clone at commit ed81749, on 2 cores. The flow is seeded, and a
 rerun on the same sources gave the same figures.
 
 | figure | value |
 |---|---|
-| cells (taps and fill excluded) | 115, of which 16 aglet_tspcff_1, 24 sky130_fd_sc_hd__dfxtp_1, 7 sky130_fd_sc_hd__dfrtp_1, 2 sky130_fd_sc_hd__dlclkp_1, 17 clock-tree cells and 49 logic cells |
-| area of those cells | 1382.58 um2 |
+| cells (taps and fill excluded) | 116, of which 16 aglet_tspcff_1, 2 aglet_plat_1, 22 sky130_fd_sc_hd__dfxtp_1, 7 sky130_fd_sc_hd__dfrtp_1, 2 sky130_fd_sc_hd__dlclkp_1, 17 clock buffers and 50 other logic cells |
+| area of those cells | 1406.35 um2 |
 | taps | 30 (37.54 um2) |
-| core | 49.68 by 48.96 um (2432.3 um2), 58% filled by the cells and taps |
+| core | 49.68 by 48.96 um (2432.3 um2), 59% filled by the cells and taps |
 | clock period | 10 ns |
 
-block/flow/check_grid.tcl sums the LEF sizes of the placed cells. The flow's own report of the same run gives
-1420 um2 and 58% for the cells with the taps (1382.58 + 37.54 = 1420.12 um2).
+block/flow/check_grid.tcl sums the LEF sizes of the placed cells, with the taps 1443.89 um2 and 59% of the core.
 
 | corner | setup slack (ns) | hold slack (ns) | shift_gate enable setup slack (ns) | word_gate enable setup slack (ns) |
 |---|---|---|---|---|
-| tt_025C_1v80 | 5.585 | 0.055 | 7.247 | 6.825 |
-| ss_100C_1v60 | 5.206 | 0.159 | 6.401 | 5.474 |
+| tt_025C_1v80 | 5.587 | 0.055 | 7.227 | 6.813 |
+| ss_100C_1v60 | 5.152 | 0.159 | 6.366 | 5.449 |
 
 OpenSTA times the reset flip-flops' clear arcs (`sta_preset_clear_arcs_enabled`), so rst_n's paths through
 RESET_B to Q are in the setup figures and set the worst one at both corners (to the port crc_ok at tt, to crc_1 at

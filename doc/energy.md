@@ -87,11 +87,25 @@ run.log (aglet_tspcff_1) and command.log (dfxtp_1) of each corner. Energies are 
 | aglet_tspcff_1 | extracted, RC | ss_100C_1v60 | 11.57 | 17.46 | 23.21 | 6.56 |
 | sky130_fd_sc_hd__dfxtp_1 | shipped | ss_100C_1v60 | 16.47 | 26.47 | 36.42 | 3.31 |
 | sky130_fd_sc_hd__dfxtp_1 | extracted, C | ss_100C_1v60 | 38.50 | 55.17 | 71.76 | 5.10 |
+| aglet_plat_1 | extracted, RC | tt_025C_1v80 | 75.96 | 86.90 | 97.51 | 10.46 |
+| aglet_plat_1 | extracted, RC | ss_100C_1v60 | 60.61 | 69.40 | 77.90 | 8.10 |
 
 | aglet_tspcff_1 over extracted dfxtp_1 | activity 0 | activity 0.5 | activity 1 |
 |---|---|---|---|
 | tt_025C_1v80 | 0.303 | 0.315 | 0.320 |
 | ss_100C_1v60 | 0.301 | 0.317 | 0.323 |
+
+| aglet_plat_1 over extracted dfxtp_1 | activity 0 | activity 0.5 | activity 1 |
+|---|---|---|---|
+| tt_025C_1v80 | 1.560 | 1.240 | 1.067 |
+| ss_100C_1v60 | 1.574 | 1.258 | 1.086 |
+
+The aglet_plat_1 rows come from the energy benches of `bash .ci/run` at commit ed81749 (its
+build/signoff/aglet/spec), which gave every other row of the table again. The pulsed latch costs more than
+dfxtp_1 at low activity, as design review R12 expected: its pulse generator charges six nodes (tap0, mid1, tap1,
+nand_pd, pb and p) on every cycle whatever D does, while its data path switches only the latch nodes and Q. Its
+two held copies differ by 0.6%. The least-energy claim of the library rests on the cells that share one
+generator among several latches.
 
 The CLK part changes by less than 1.2% with activity in every row. aglet_tspcff_1 draws more through
 CLK than dfxtp_1 does, in line with its Liberty CLK capacitance of 2.69 fF at tt.

@@ -27,6 +27,15 @@ Q has its own inverter, and the keeper is fed from m, so the load on Q never slo
 
 Every device has L = 0.15 um. Every pfet is pfet_01v8_hvt.
 
+## Layout
+
+aglet/cells/aglet_plat_1.py draws the cell on 12 sites, 5.52 by 5.44 um and 30.03 um2, 1.50 times the 20.02 um2 of
+sky130_fd_sc_hd__dfxtp_1 (figure aglet_plat_1.area_um2 of the CI run at ed81749). The NAND and the p inverter lie in
+the bottom half with the Q inverter, and tap0, the stage, the latch input, the keeper and the m inverter in the top
+half. CLK, pb, p and n cross the middle rail in poly, and pb takes met1 for one stretch. The chain length is the
+constant STAGES, so a generator with one stage fewer draws a narrower cell that still matches its schematic. signoff
+extracts 11.48 fF of wiring (figure aglet_plat_1.wiring_fF).
+
 ## Schematic runs
 
 The runs below are transient runs of the schematic in ngspice with the kit's models, made while the circuit was chosen,
@@ -100,6 +109,26 @@ thresholds, and the gate pulse it makes is not full height.
 When p never reaches VDD/2 the pulse width is 0, and when even the widest probe writes nothing the minimum is longer
 than any pulse the generator makes. The bench then prints a ratio of 0 with a line that says which, so the row fails.
 
+### Results
+
+From the bench pulse_plat_1 in `bash .ci/run` at commit ed81749 (build/signoff/aglet/spec/pulse_plat_1), and for
+the cell one stage short from the same run's faults check (build/signoff/aglet/faults/plat_1_short_delay). The row
+judges ss only.
+
+| figure | drawn, ss | drawn, tt | one stage short, ss |
+|---|---|---|---|
+| pulse width at 0.01 ns | 329.7 ps | 206.0 ps | 0 (p peaks at 0.039 V) |
+| pulse width at 1.0 ns | 336.0 ps | 189.5 ps | 0 (p peaks at 0.294 V) |
+| minimum transparent time | 201.6 ps | 128.4 ps | not found: no probe writes |
+| CLK-high width of that probe | 185.7 ps | 121.8 ps | |
+| ratio at 0.01 ns | 1.635 | 1.605 | 0 |
+| ratio at 1.0 ns | 1.666 | 1.476 | 0 |
+| hold penalty (D falling) | 514.8 ps | 300.8 ps | |
+
+The drawn ratios sit near the middle of the 1.25 to 2.0 window, and the cell one stage short makes no pulse that
+reaches VDD/2, so the fault falls far on the other side of 1.25. The hold penalty is larger for D falling at both
+corners (D rising: 342.1 ps at ss and 222.6 ps at tt), because aglet_tspcff_1's hold for D falling is negative.
+
 ### Cross-checks
 
 | check | row | bound |
@@ -119,4 +148,5 @@ that writes, p is 6.6 ps wider than CLK at tt and 15.9 ps wider at ss.
 
 The bench also prints hold_penalty_ps for the row pulse_plat_1_hold_penalty: the hold time of aglet_plat_1 less that
 of aglet_tspcff_1 at the first point of their Liberty tables (CLK and D slews of 0.01 ns), for the D edge where the
-difference is greater, which the bench names.
+difference is greater, which the bench names. By hand from lib/aglet__tt_025C_1v80.lib, D falling gives
+210.2 - (-90.6) = 300.8 ps and D rising 261.7 - 39.1 = 222.6 ps, as the bench printed at tt.
