@@ -1,13 +1,3 @@
-"""Pulse bench of a pulsed latch: the pulse at the latch gate p against the latch's minimum transparent time.
-
-Run by signoff as a command bench, once for each corner, from the project's root:
-
-    python3 benches/pulse.py CELL LIBERTY [--reference aglet_tspcff_1]
-
-LIBERTY is our library at the corner, {corner} standing for its name. The bench reads from it the slowest CLK slew
-that the cell admits, the cell's minimum CLK-high pulse width and the hold tables of the cell and the reference.
-"""
-
 import argparse
 import os
 import re
@@ -347,9 +337,11 @@ def worst_error_pct(pairs):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="pulse", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="pulse", description="the pulse at a pulsed latch's gate p against the "
+                                     "latch's minimum transparent time, run by signoff as a command bench")
     parser.add_argument("cell")
-    parser.add_argument("liberty", help="our Liberty, {corner} standing for the corner's name")
+    parser.add_argument("liberty", help="our Liberty at the corner, {corner} standing for its name; it gives CLK's "
+                        "max_transition, the minimum CLK-high pulse width and the hold tables")
     parser.add_argument("--reference", default="aglet_tspcff_1", help="the flip-flop whose hold the penalty is against")
     arguments = parser.parse_args(argv[1:])
     try:

@@ -81,7 +81,7 @@ pulse and probe runs again at ss (scratch runs, not kept).
 | Xn_in_p, Xn_in_d 0.64 um, NAND nfet fingers 0.5 um | 329 / 337 | 189 | 1.74 / 1.78 |
 
 The last line was drawn. At tt the same change gave 206 ps and 190 ps against a minimum of 118 ps. The drawn cell's
-own figures are those of the pulse bench in doc/characterisation.md, from the whole signoff run.
+own figures are those of the pulse bench below, and its tables are in doc/characterisation.md.
 
 ## Pulse bench
 
