@@ -31,7 +31,8 @@ def cell_text(text, name):
 
 def stand_in(tmp_path, change=lambda text: text):
     """Our ss Liberty with a copy of aglet_tspcff_1 named aglet_plat_1, whose hold tables are 50 ps later on D's
-    rise and 20 ps on its fall, passed through change."""
+    rise and 20 ps on its fall and whose minimum CLK-high pulse widths are 0.2, 0.5 and 1.66667 ns, passed
+    through change."""
     text = LIBERTY.read_text()
     if 'cell ("aglet_plat_1")' in text:
         text = text.replace(cell_text(text, "aglet_plat_1"), "")
@@ -44,6 +45,8 @@ def stand_in(tmp_path, change=lambda text: text):
         moved = re.sub(r"-?\d+\.\d+(?:e-?\d+)?", lambda m: f"{float(m.group(0)) + shift:.10g}", rows)
         later = later.replace(body, body.replace(rows, moved))
     copy = copy.replace(hold, later)
+    pulse_table = re.search(r'rise_constraint \("pulse_3"\) \{.*?\}', copy, re.S).group(0)
+    copy = copy.replace(pulse_table, re.sub(r'values\("[^"]*"\)', 'values("0.2, 0.5, 1.66667")', pulse_table))
     text = text.replace(cell_text(text, "aglet_tspcff_1"), cell_text(text, "aglet_tspcff_1") + "\n    " + copy)
     path = tmp_path / "stand_in.lib"
     path.write_text(change(text))
@@ -55,7 +58,7 @@ def stand_in(tmp_path, change=lambda text: text):
 def test_liberty_figures_of_the_stand_in(tmp_path):
     found = pulse.liberty_figures(stand_in(tmp_path), "aglet_plat_1", "aglet_tspcff_1")
     assert found["max_transition"] == 1.0
-    assert found["min_high"] == pytest.approx(0.14453125)
+    assert found["min_high"] == pytest.approx(0.2)
     penalty, edge, clock, data = pulse.hold_penalty(found["holds"], "aglet_plat_1", "aglet_tspcff_1")
     assert (round(penalty, 6), edge) == (50.0, "rise")
 
@@ -95,8 +98,8 @@ def in_plat(change):
 @pytest.mark.parametrize("change, words", [
     (lambda text: text.replace('cell ("aglet_plat_1")', 'cell ("aglet_other_1")'), "no cell aglet_plat_1"),
     (in_plat(lambda text: text.replace("max_transition : 1.0;", "", 1)), "max_transition"),
-    (in_plat(lambda text: text.replace('"0.14453125, 0.5, 1.66667"', '"0.14453125, 0.5, one"')), "no number"),
-    (in_plat(lambda text: text.replace('"0.14453125, 0.5, 1.66667"', '"0.14453125, 0.5"')), "2 values"),
+    (in_plat(lambda text: text.replace('"0.2, 0.5, 1.66667"', '"0.2, 0.5, one"')), "no number"),
+    (in_plat(lambda text: text.replace('"0.2, 0.5, 1.66667"', '"0.2, 0.5"')), "2 values"),
     (in_plat(lambda text: text.replace('"hold_rising"', '"hold_falling"')), "no hold_rising"),
     (lambda text: text[:len(text) - 400], "not closed"),
 ])
