@@ -28,10 +28,13 @@ def gate(cell, kind, x, y0, y1):
     return cell.rect(kind, x - GATE // 2, y0, x + GATE // 2, y1)
 
 
-def diffusion_contact(cell, kind, x, y):
-    """One licon on diffusion, with li1 running 80 nm past it at both vertical ends."""
+def diffusion_contact(cell, kind, x, y, long_axis="y"):
+    """One licon on diffusion, with li1 running 80 nm past it at both ends of long_axis."""
     cut(cell, kind, x, y)
-    cell.rect("locali", x - CUT // 2, y - CUT // 2 - LI_END, x + CUT // 2, y + CUT // 2 + LI_END)
+    if long_axis == "y":
+        cell.rect("locali", x - CUT // 2, y - CUT // 2 - LI_END, x + CUT // 2, y + CUT // 2 + LI_END)
+    else:
+        cell.rect("locali", x - CUT // 2 - LI_END, y - CUT // 2, x + CUT // 2 + LI_END, y + CUT // 2)
 
 
 def poly_contact(cell, x, y, long_axis="y"):
@@ -49,9 +52,10 @@ def via(cell, x, y):
     box(cell, "metal1", x, y, CUT + 2 * M1_SIDE, CUT + 2 * M1_END)
 
 
-def strip(cell, kind, gates, contacts, anchor, upward):
-    """One diffusion strip. gates: [(x, width)], contacts: [x]. The strip's rail-side edge is at anchor.
-    Returns {x: y} of every contact centre."""
+def strip(cell, kind, gates, contacts, anchor, upward, overhang=None, wide_contacts=()):
+    """One diffusion strip. gates: [(x, width)], contacts: [x]. The strip's rail-side edge is at anchor. Where two
+    gates differ in width, the wider one keeps its width for overhang (default: up to 75 nm short of the narrower
+    gate's poly). The li1 of wide_contacts runs along x. Returns {x: y} of every contact centre."""
     gate_kind = "nmos" if kind == "ndiff" else "pmoshvt"
     xs = sorted([x for x, _ in gates] + list(contacts))
     left, right = xs[0] - (REACH - END), xs[-1] + (REACH - END)
@@ -80,13 +84,12 @@ def strip(cell, kind, gates, contacts, anchor, upward):
         width = max(near)
         y0, y1 = span(width)
         if len(near) == 2 and near[0] != near[1]:
-            # Step down 75 nm (poly.4) short of the narrower gate's poly
+            # Step down at least 75 nm (poly.4) short of the narrower gate's poly
+            reach = x1 - x0 - POLY_TO_DIFF if overhang is None else min(overhang, x1 - x0 - POLY_TO_DIFF)
             if near[0] > near[1]:
-                step = x1 - POLY_TO_DIFF
-                wide, narrow = (x0, step), (step, x1)
+                wide, narrow = (x0, x0 + reach), (x0 + reach, x1)
             else:
-                step = x0 + POLY_TO_DIFF
-                wide, narrow = (step, x1), (x0, step)
+                wide, narrow = (x1 - reach, x1), (x0, x1 - reach)
             cell.rect(kind, wide[0], y0, wide[1], y1)
             cell.rect(kind, narrow[0], span(min(near))[0], narrow[1], span(min(near))[1])
         else:
@@ -96,7 +99,7 @@ def strip(cell, kind, gates, contacts, anchor, upward):
                 # A stepped piece takes its contact in the narrower part, which runs its whole length
                 low, high = span(min(near))
                 centres[x] = (low + high) // 2
-                diffusion_contact(cell, kind + "c", x, centres[x])
+                diffusion_contact(cell, kind + "c", x, centres[x], "x" if x in wide_contacts else "y")
 
     # ENDCAPS
     for x, width in gates:

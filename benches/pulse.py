@@ -6,6 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from aglet import liberty  # noqa: E402
 from aglet.characterise.ngspice import SimulationError, run, take, values  # noqa: E402
 
 ENVIRONMENT = ("DIR", "HEADER", "NETLIST", "CORNER", "VDD")
@@ -35,88 +36,32 @@ class Unjudged(Exception):
 
 # LIBERTY
 
-def group(text, kind, name, where):
-    """The body of the first group 'kind ("name") { ... }' in text."""
-    match = re.search(rf'\b{kind}\s*\(\s*"?{re.escape(name)}"?\s*\)\s*\{{', text)
-    if not match:
-        raise Unjudged(f"no {kind} {name} in {where}")
-    depth, start = 1, match.end()
-    for position in range(start, len(text)):
-        if text[position] == "{":
-            depth += 1
-        elif text[position] == "}":
-            depth -= 1
-            if depth == 0:
-                return text[start:position]
-    raise Unjudged(f"{kind} {name} in {where} is not closed")
-
-
-def timing_groups(pin_text):
-    """The bodies of a pin's timing () groups."""
-    found, rest = [], pin_text
-    while (match := re.search(r"\btiming\s*\(\s*\)\s*\{", rest)):
-        body = group(rest[match.start():], "timing", "", "a pin")
-        found.append(body)
-        rest = rest[match.end() + len(body):]
-    return found
-
-
-def numbers(text, where):
-    try:
-        return [float(value) for value in re.split(r"[,\s]+", text.replace('"', " ").replace("\\", " ").strip()) if value]
-    except ValueError:
-        raise Unjudged(f"a table in {where} holds something that is no number") from None
-
-
-def table(body, kind, where):
-    """(index_1, index_2 or None, rows) of a rise_constraint or fall_constraint group."""
-    match = re.search(rf"\b{kind}\s*\(\s*\"?\w+\"?\s*\)\s*\{{(.*?)\}}", body, re.S)
-    if not match:
-        raise Unjudged(f"no {kind} in {where}")
-    inner = match.group(1)
-    first = re.search(r"index_1\s*\(\s*\"([^\"]*)\"\s*\)", inner)
-    second = re.search(r"index_2\s*\(\s*\"([^\"]*)\"\s*\)", inner)
-    rows = re.search(r"values\s*\((.*?)\)\s*;", inner, re.S)
-    if not first or not rows:
-        raise Unjudged(f"{kind} in {where} has no index_1 or values")
-    index_1 = numbers(first.group(1), where)
-    index_2 = numbers(second.group(1), where) if second else None
-    flat = numbers(rows.group(1), where)
-    width = len(index_2) if index_2 else len(index_1)
-    if len(flat) != len(index_1) * (len(index_2) if index_2 else 1):
-        raise Unjudged(f"{kind} in {where} has {len(flat)} values for its indices")
-    return index_1, index_2, [flat[row * width:(row + 1) * width] for row in range(len(flat) // width)]
-
-
-def timing(pin_text, kind, where):
-    for body in timing_groups(pin_text):
-        if re.search(rf'\btiming_type\s*:\s*"?{kind}"?\s*;', body):
-            return body
-    raise Unjudged(f"no {kind} timing in {where}")
-
-
 def liberty_figures(path, cell, reference):
     """From our Liberty: CLK's max_transition, the minimum CLK-high pulse width at the sharpest slew, and the hold
     tables of the cell and the reference, {edge: (CLK slews, D slews, rows)}."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise Unjudged(f"cannot read the Liberty {path}: {error}") from None
-    cell_text = group(text, "cell", cell, path)
-    clock = group(cell_text, "pin", "CLK", f"{cell} in {path}")
-    slowest = re.search(r"\bmax_transition\s*:\s*([-+0-9.eE]+)\s*;", clock)
-    if not slowest:
-        raise Unjudged(f"CLK of {cell} in {path} has no max_transition")
-    slews, _, rows = table(timing(clock, "min_pulse_width", f"CLK of {cell}"), "rise_constraint", f"CLK of {cell}")
-    if slews[0] != SHARP:
-        raise Unjudged(f"the CLK-high pulse width of {cell} starts at a {slews[0]} ns slew, not {SHARP} ns")
+        library = liberty.read(path)
+        own = liberty.cell_of(library, cell)
+        slowest = liberty.parse_number(own.one("pin", "CLK").value("max_transition"), f"CLK of {cell} in {path}")
+        found = {name: liberty.tables(liberty.cell_of(library, name)) for name in (cell, reference)}
+    except liberty.LibertyError as error:
+        raise Unjudged(str(error)) from None
+
+    def pick(name, key):
+        if key not in found[name]:
+            raise Unjudged(f"no {'/'.join(key)} table for {name} in {path}")
+        return found[name][key]
+
+    pulse = pick(cell, ("CLK", "min_pulse_width", "rise_constraint"))
+    if pulse.index[0][0] != SHARP:
+        raise Unjudged(f"the CLK-high pulse width of {cell} starts at a {pulse.index[0][0]} ns slew, not {SHARP} ns")
     holds = {}
     for name in (cell, reference):
-        data = group(group(text, "cell", name, path), "pin", "D", f"{name} in {path}")
-        body = timing(data, "hold_rising", f"D of {name}")
-        holds[name] = {"rise": table(body, "rise_constraint", f"D of {name}"),
-                       "fall": table(body, "fall_constraint", f"D of {name}")}
-    return {"max_transition": float(slowest.group(1)), "min_high": rows[0][0], "holds": holds}
+        holds[name] = {}
+        for edge in ("rise", "fall"):
+            table = pick(name, ("D", "hold_rising", f"{edge}_constraint"))
+            holds[name][edge] = (table.index[0], table.index[1], table.values)
+    return {"max_transition": slowest, "min_high": pulse.values[0], "holds": holds}
 
 
 def hold_penalty(holds, cell, reference):

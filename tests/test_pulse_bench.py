@@ -97,11 +97,11 @@ def in_plat(change):
 
 @pytest.mark.parametrize("change, words", [
     (lambda text: text.replace('cell ("aglet_plat_1")', 'cell ("aglet_other_1")'), "no cell aglet_plat_1"),
-    (in_plat(lambda text: text.replace("max_transition : 1.0;", "", 1)), "max_transition"),
-    (in_plat(lambda text: text.replace('"0.2, 0.5, 1.66667"', '"0.2, 0.5, one"')), "no number"),
-    (in_plat(lambda text: text.replace('"0.2, 0.5, 1.66667"', '"0.2, 0.5"')), "2 values"),
-    (in_plat(lambda text: text.replace('"hold_rising"', '"hold_falling"')), "no hold_rising"),
-    (lambda text: text[:len(text) - 400], "not closed"),
+    (in_plat(lambda text: text.replace("max_transition : 1.0;", "", 1)), "no max_transition"),
+    (in_plat(lambda text: text.replace('"0.2, 0.5, 1.66667"', '"0.2, 0.5, one"')), "not a number"),
+    (in_plat(lambda text: text.replace('"0.2, 0.5, 1.66667"', '"0.2, 0.5"')), "do not fit"),
+    (in_plat(lambda text: text.replace('"hold_rising"', '"hold_falling"')), "no D/hold_rising"),
+    (lambda text: text.rstrip().removesuffix("}"), "ends inside"),
 ])
 def test_garbled_liberty_fails(tmp_path, change, words):
     with pytest.raises(pulse.Unjudged, match=words):

@@ -127,50 +127,9 @@ def contact_li(cell, x, y, long_axis="y"):
         li(cell, x - HALF - draw.LI_END, y - HALF, x + HALF + draw.LI_END, y + HALF)
 
 
-def strip(cell, kind, gates, contacts, anchor, upward, wide_contacts=()):
-    """One diffusion strip, as draw.strip but with a wide gate keeping its full width for OVERHANG before the
-    diffusion steps down. Returns {x: y} of every contact centre."""
-    gate_kind = "nmos" if kind == "ndiff" else "pmoshvt"
-    gates = sorted(gates)
-    width_at = dict(gates)
-
-    def span(width):
-        return (anchor, anchor + width) if upward else (anchor - width, anchor)
-
-    xs = sorted([x for x, _ in gates] + list(contacts))
-    left = xs[0] - (draw.REACH if xs[0] in width_at else draw.REACH - draw.END)
-    right = xs[-1] + (draw.REACH if xs[-1] in width_at else draw.REACH - draw.END)
-    edges = [left] + [edge for x, _ in gates for edge in (x - draw.GATE // 2, x + draw.GATE // 2)] + [right]
-
-    # SOURCE AND DRAIN
-    centres = {}
-    for n, (x0, x1) in enumerate(zip(edges[0::2], edges[1::2])):
-        near = [width for _, width in gates[max(0, n - 1):n + 1]]
-        wide, narrow = max(near), min(near)
-        if wide != narrow:
-            reach = min(OVERHANG, x1 - x0 - draw.POLY_TO_DIFF)
-            if near[0] > near[1]:
-                wide_part, narrow_part = (x0, x0 + reach), (x0 + reach, x1)
-            else:
-                wide_part, narrow_part = (x1 - reach, x1), (x0, x1 - reach)
-            cell.rect(kind, wide_part[0], span(wide)[0], wide_part[1], span(wide)[1])
-            cell.rect(kind, narrow_part[0], span(narrow)[0], narrow_part[1], span(narrow)[1])
-        else:
-            cell.rect(kind, x0, span(wide)[0], x1, span(wide)[1])
-        for x in contacts:
-            if x0 < x < x1:
-                low, high = span(narrow)
-                centres[x] = (low + high) // 2
-                draw.cut(cell, kind + "c", x, centres[x])
-                contact_li(cell, x, centres[x], "x" if x in wide_contacts else "y")
-
-    # CHANNELS AND ENDCAPS
-    for x, width in gates:
-        y0, y1 = span(width)
-        draw.gate(cell, gate_kind, x, y0, y1)
-        cell.rect("poly", x - draw.GATE // 2, y0 - draw.ENDCAP, x + draw.GATE // 2, y0)
-        cell.rect("poly", x - draw.GATE // 2, y1, x + draw.GATE // 2, y1 + draw.ENDCAP)
-    return centres
+def strip(*args, **options):
+    """A diffusion strip whose wide gates keep their width for OVERHANG before it steps down (poly.7)."""
+    return draw.strip(*args, overhang=OVERHANG, **options)
 
 
 def npc(cell, pads, width):
@@ -227,7 +186,7 @@ def generate():
     top_gates = [(CLOCK, "Xp_tap0", "Xn_tap0"), (D_GATE, "Xp_in_d", "Xn_in_d"), (PB_GATE, "Xp_in_pb", "Xn_in_p"),
                  (P_GATE, "Xp_keep_p", "Xn_keep_pb"), (M_GATE, "Xp_keep_m", "Xn_keep_m"), (N_GATE, "Xp_m", "Xn_m")]
     top_contacts = [x(c) for c in (CLOCK - 215, rail, spine, right_rail, m)]
-    p_high = strip(cell, "pdiff", [(x(g), W[p]) for g, p, _ in top_gates], top_contacts, TOP_P, True, [x(rail)])
+    p_high = strip(cell, "pdiff", [(x(g), W[p]) for g, p, _ in top_gates], top_contacts, TOP_P, True, wide_contacts=[x(rail)])
     n_high = strip(cell, "ndiff", [(x(g), W[n]) for g, _, n in top_gates], top_contacts, TOP_N, False)
     for number, (first, second) in enumerate(stages, 1):
         ends = [x(c) for c in (second - 215, second + PAIR // 2, first + 215)]
