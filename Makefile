@@ -18,7 +18,7 @@ REFERENCE := signoff/reference.toml
 KIT_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 
 .PHONY: all views roundtrip extract characterise liberty verilog inventory cell signoff reference check test update clean
-.PHONY: block-synth block-rtl enable-proof block
+.PHONY: block-synth block-rtl enable-proof block datasheets datasheets-check
 
 all: signoff
 
@@ -111,11 +111,21 @@ reference: liberty
 signoff: inventory verilog roundtrip block reference
 	signoff run $(CONFIG)
 
+# DATASHEETS
+# Written from the whole signoff run that make ends with, so they are made after it and never by it
+datasheets: $(VENV)/ready
+	$(PY) -m aglet.datasheet --out doc/cells $(CELLS)
+
+# The committed datasheets against ones written again from this run into build/
+datasheets-check: $(VENV)/ready
+	$(PY) -m aglet.datasheet --out build/datasheets --against doc/cells $(CELLS)
+
 test: extract
 	$(PY) -m pytest -q tests
 
 check: test
 	$(MAKE) all
+	$(MAKE) datasheets-check
 
 # Copy the built LEF, Liberty and Verilog over the committed views, after a deliberate change
 update: verilog

@@ -203,6 +203,12 @@ def leakage_of(entries, check):
 
 
 def area_of(lef, cell):
+    width, height = size_of(lef, cell)
+    return float(width * height)
+
+
+def size_of(lef, cell):
+    """(width, height) in um of a cell's MACRO in a LEF file, as Decimals."""
     try:
         text = Path(lef).read_text()
     except OSError as error:
@@ -219,7 +225,7 @@ def area_of(lef, cell):
         raise LibertyError(f"{lef}: cannot read SIZE {size[0][0]} BY {size[0][1]}") from None
     if width <= 0 or height <= 0:
         raise LibertyError(f"{lef}: SIZE {width} BY {height} is empty")
-    return float(width * height)
+    return width, height
 
 
 # WRITER

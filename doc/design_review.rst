@@ -132,7 +132,15 @@ stands in ``signoff/pending``.
      - medium
      - Datasheets are written after the run from ``report.json``, name the
        run, and stay out of ``[[rebuilt]]``.
-     - Not yet covered: the datasheet step.
+     - ``make datasheets`` (``aglet/datasheet.py``) runs after ``make`` and
+       reads the run's ``report.json``, its ``spec/values.csv`` and the
+       benches' logs. It refuses a report whose verdict is not PASS or OPEN
+       and any input that changed since the run read it, and each datasheet
+       names the commit and command of its run. ``make check`` ends with
+       ``make datasheets-check``, which writes the datasheets again from CI's
+       own run and fails on a figure more than 1% from a committed one.
+       ``tests/test_datasheet.py`` covers a PARTIAL report, a missing
+       section, figure or cell, and the 1% bound both ways.
    * - R11
      - The shipped ``dfxtp_1`` netlist has no parasitics, so extracted cells
        compared with it look far worse than they are.

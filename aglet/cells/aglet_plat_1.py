@@ -61,6 +61,25 @@ CLOCK_PIN = (40, 480)
 D_PIN = (D_PAD - 225, D_PAD + 225)
 
 
+# DATASHEET
+DESCRIPTION = (
+    "Q takes the value of D at each rising edge of CLK. The cell is a static latch with a keeper, made transparent "
+    "for a short pulse p that a NAND of CLK and a delayed, inverted CLK makes after each rising edge. The latch is "
+    "static, so it keeps its state through a clock stop of any length."
+)
+PLOTTED = ("pb", "p", "n")
+CAVEATS = (
+    "The pulse generator switches six nodes on every cycle whatever D does, so at activity 0 the cell takes more "
+    "energy than dfxtp_1 (energy table). The library's least-energy claim rests on the cells that share one "
+    "generator among several latches, not on this one.",
+    "As for any pulsed latch, setup is negative and hold is long (timing table, and the hold penalty among the "
+    "bench figures). Every path into D must be slower than the hold time, or be excluded by design as in the "
+    "deserialiser (doc/deser.md).",
+    "The pulse width depends on CLK's slew. The pulse bench judges it at a 0.01 ns CLK slew and at CLK's "
+    "max_transition in the pin table, and a slower CLK edge is outside what was measured.",
+)
+
+
 def storage(clock, data, output):
     """{node: level} of the static latch loop in each stable state."""
     return {"n": 1 - output, "m": output}

@@ -21,6 +21,28 @@ END = draw.END
 EDGE = 235       # diffusion to the nearer rail centre line
 
 
+# DATASHEET
+DESCRIPTION = (
+    "Q takes the value of D at each rising edge of CLK. The cell is a true single-phase clock (TSPC) flip-flop: "
+    "three clocked stages and an output inverter, with no local clock inverter. While CLK is high, x and y are held "
+    "by charge alone, and while CLK is low qn is, so the cell keeps its state only for a limited time when the clock "
+    "stops."
+)
+PLOTTED = ("x", "y", "qn")
+CAVEATS = (
+    "The clock may stop, high or low, only for the safe interval of the retention table. At ff_100C_1v95 and 125 C, "
+    "which CI does not run, the least interval is 4.07 us, in the case CLK high, Q at 1, D changed after the edge "
+    "(doc/tspcff_1_retention.md, `signoff sim signoff/fast.toml retention_tspcff_1 --corner ff_100C_1v95 --at "
+    "temp=125` at commit 116c8db). After a longer stop the stored value is lost, and Q may be wrong until a rising "
+    "edge takes D again.",
+    "CLK's slew must stay within its max_transition in the pin table, because a slow edge opens two stages at once.",
+    "The Liberty's leakage is the current after a long clock stop, when x, y or qn has drifted. With Q at 1 and CLK "
+    "low, or Q at 0 and CLK high with D at 1, qn or y settles near mid-supply and the next stage conducts, which "
+    "gives the states of hundreds of nW in the leakage table. With the clock running, these nodes are refreshed "
+    "every cycle and that current does not flow.",
+)
+
+
 def floating(clock, data, output):
     """{node: level} of the nodes that nothing drives in a stable state of the TSPC flip-flop."""
     if not clock:

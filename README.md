@@ -12,19 +12,15 @@ CRC-8 check register.
 
 | cell | function | area (um2) | state |
 |---|---|---|---|
-| aglet_tspcff_1 | true single-phase clock D flip-flop, rising edge, 11 devices | 15.01 | layout, round trip, LEF, CDL, Liberty at tt and ss, Verilog with specify, energy bench, power cross-check |
-| aglet_plat_1 | pulsed latch with its own pulse generator, rising edge, 24 devices | 30.03 | layout, round trip, LEF, CDL, Liberty at tt and ss, Verilog with specify, pulse, glitch and energy benches, power cross-check |
+| [aglet_tspcff_1](doc/cells/aglet_tspcff_1.md) | true single-phase clock D flip-flop, rising edge, 11 devices | 15.01 | layout, round trip, LEF, CDL, Liberty at tt and ss, Verilog with specify, retention, glitch and energy benches, power cross-check, datasheet |
+| [aglet_plat_1](doc/cells/aglet_plat_1.md) | pulsed latch with its own pulse generator, rising edge, 24 devices | 30.03 | layout, round trip, LEF, CDL, Liberty at tt and ss, Verilog with specify, pulse, glitch and energy benches, power cross-check, datasheet |
 
-The areas are the figures CELL.area_um2 of `signoff run signoff/aglet.toml`.
-At tt, aglet_tspcff_1 takes 14.75, 22.09 and 29.24 fJ a cycle at data activity 0, 0.5 and 1, 0.30 to
-0.32 of what sky130_fd_sc_hd__dfxtp_1 takes from its extracted netlist (doc/energy.md, from the
-energy benches of `signoff run signoff/aglet.toml --only spec` at commit e79459b).
-aglet_plat_1 takes 75.96, 86.90 and 97.51 fJ, 1.56, 1.24 and 1.07 times the extracted dfxtp_1, because its
-pulse generator switches six nodes every cycle (CI run at ed81749). Its pulse at ss is 1.64 and 1.67 times the
-latch's minimum transparent time at CLK slews of 0.01 and 1.0 ns, and its hold is 300.8 ps longer than
-aglet_tspcff_1's at tt (doc/plat_1_sizing.md). Its setup is negative and its hold long, as for any pulsed latch.
-sky130_fd_sc_hd__dfxtp_1 takes 20.02 um2 in the kit's Liberty. Every other cell of the plan, and
-every view not listed above, stands in `signoff/pending` with its reason.
+The areas are the figures CELL.area_um2 of `signoff run signoff/aglet.toml`, beside 20.02 um2 for
+sky130_fd_sc_hd__dfxtp_1 in the kit's Liberty. Each cell's datasheet in doc/cells/ gives its pins, timing beside
+dfxtp_1, energy per cycle, leakage, bench figures and caveats, from a whole signoff run that it names. At tt,
+aglet_tspcff_1 takes 0.30 to 0.32 of the energy a cycle of dfxtp_1 extracted the same way, and aglet_plat_1
+takes 1.07 to 1.56 times as much, because its pulse generator switches six nodes every cycle. Every other cell
+of the plan, and every view not listed above, stands in `signoff/pending` with its reason.
 
 ## The deserialiser
 
@@ -44,7 +40,7 @@ registers, flow and results.
 A fresh machine needs two commands:
 
     make            # build every cell and view, characterise, then signoff run signoff/reference.toml and signoff/aglet.toml
-    make check      # unit tests, then make
+    make check      # unit tests, then make, then the committed datasheets against this run's
 
 `make cell CELL=aglet_tspcff_1` rebuilds one cell's layout, round trip and LEF
 and nothing else. `make roundtrip` has Magic read every cell's GDS back as .mag,
@@ -57,7 +53,13 @@ the Verilog models from the tt Liberty, and `make reference` runs
 `signoff run signoff/reference.toml`, which sets our tables of dfxtp_1 beside
 the kit's own and checks OpenSTA's power figures against the energy bench.
 `make update` copies the built LEF, Liberty and
-Verilog over the committed views after a deliberate change. `make block` builds the
+Verilog over the committed views after a deliberate change. `make datasheets`, run
+after `make`, writes doc/cells/CELL.md with its layout and capture pictures from
+that run's report, the committed Liberty and the schematics, and
+`make datasheets-check` writes them again into build/datasheets/ and fails when a
+committed figure is more than 1% from the new one, when the text differs, or when
+a drawn cell has no datasheet. The datasheets are committed after the run that
+made them, so each names the commit before its own. `make block` builds the
 deserialiser: the RTL run and the enable proof, then OpenROAD-flow-scripts on
 aglet_dbl rows, `check_power_grid`, OpenSTA at both corners with the layout's
 parasitics, and the routed netlist with its SDF against the reference model
@@ -87,7 +89,7 @@ list holds a row.
 
 | path | contents |
 |---|---|
-| aglet/ | geometry core, layer table, .mag and GDS writers, template, round trip, LEF, Liberty and Verilog writers, and the inventory check |
+| aglet/ | geometry core, layer table, .mag and GDS writers, template, round trip, LEF, Liberty and Verilog writers, the inventory check, and the datasheet writer |
 | aglet/cells/ | one module per drawn cell: its generator, a one-line summary, and the nodes the characteriser must set |
 | aglet/characterise/ | ngspice decks and their reading, for delay, energy, constraints and leakage |
 | cells/ | hand-written CDL schematics |
@@ -96,7 +98,7 @@ list holds a row.
 | block/ | the deserialiser: RTL, synthesis script, reference model, testbench, enable proof, and in block/flow/ its ORFS configuration, taps, power grid, SDC and OpenSTA script |
 | signoff/ | aglet.toml, the locked aglet.limits.toml, reference.toml, pending |
 | tests/ | pytest; tests/cases/ holds inputs we wrote |
-| doc/ | engineering notes and the design review table |
+| doc/ | engineering notes, the datasheets in doc/cells/, and the design review table |
 
 ## Adding a cell
 
@@ -110,3 +112,48 @@ name in `[library] cells` of signoff/aglet.toml, which signoff reads as
 written. `make update` then writes its LEF, Liberty and Verilog views.
 `make inventory` fails while any view or list lacks a drawn cell, or holds
 one that the registry does not know, or names other corners.
+
+## Using Aglet in a flow
+
+An OpenROAD-flow-scripts design on sky130hd takes the cells through four variables, as block/flow/config.mk does.
+
+| variable | value in block/flow/config.mk | why |
+|---|---|---|
+| ADDITIONAL_LEFS | lef/aglet_site.lef and every `lef/aglet_*_[0-9].lef` | the aglet_dbl site, then the cell abstracts |
+| ADDITIONAL_LIBS | lib/aglet__tt_025C_1v80.lib | timing and power at tt. lib/aglet__ss_100C_1v60.lib holds the slow corner |
+| ADDITIONAL_GDS | build/gds/CELL.gds for each cell LEF | the layouts for the final GDS. GDS is never committed, so `make views` must build it first |
+| ADDITIONAL_SITES | aglet_dbl | `initialize_floorplan` adds the double-height rows over the unithd rows |
+
+The core's lower edge must be a unithd row edge with VGND. The aglet_dbl rows start there, so each has VGND at
+both outer edges and VPWR in the middle, as the two unithd rows under it have.
+
+The platform's power grid cannot be used on these rows unchanged. pdngen's followpins treats an R0 aglet_dbl row
+like a unithd row and puts VDD on its upper edge, where the unithd rows put VSS, and the supplies are shorted
+(design review R1). The block sets the aglet_dbl rows aside in three hooks of the flow, which share the
+procedures in block/flow/rows.tcl:
+
+- PRE_PDN_TCL (block/flow/pdn_pre.tcl) sets the aglet_dbl rows aside before the platform's grid script runs, so
+  the followpins are drawn from the unithd rows alone.
+- POST_PDN_TCL (block/flow/pdn_post.tcl) restores the rows and runs `check_power_grid` on VDD and VSS.
+- TAPCELL_TCL (block/flow/tapcell.tcl) sets the rows aside in the same way and places taps in the unithd rows
+  only, with `tapcell -distance 14`.
+
+These files name no part of the deserialiser, so another design can point its config.mk at them.
+
+aglet_tspcff_1 is a TSPC flip-flop that holds its state on floating nodes, and its clock must keep these rules:
+
+- The CLK slew must stay within the max_transition of CLK in the cell's Liberty, because a slow clock edge
+  opens the first two stages at once.
+- A clock stop, high or low, must be shorter than the cell's safe interval at 125 C, which the datasheet gives
+  at tt and ss. The least is 4.07 us, at ff_100C_1v95, which CI does not run (doc/tspcff_1_retention.md). It
+  sets S, the limit that doc/deser.md applies to the block. A clock gate that holds CLK low counts toward the
+  stop.
+- After a longer stop the state is lost, and reset must be asserted before the first rising clock edge. The
+  clk row of the port table in doc/deser.md states the rule for the block.
+
+aglet_plat_1 is a pulsed latch with a negative setup and a long hold, so hold on every path into its D must be
+repaired by the flow or excluded with a reason. The block excludes hold from the shift register to the output
+word in block/flow/deser.sdc, because the enable proof shows that the clock gates of the two are never enabled
+together (doc/deser.md).
+
+The figures of each cell are in its datasheet, doc/cells/CELL.md.
