@@ -108,7 +108,9 @@ block: block-rtl enable-proof views
 reference: liberty
 	signoff run $(REFERENCE)
 
+# The commit is recorded before the run, for the datasheets that name it
 signoff: inventory verilog roundtrip block reference
+	$(PY) -m aglet.datasheet --stamp
 	signoff run $(CONFIG)
 
 # DATASHEETS

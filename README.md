@@ -58,8 +58,9 @@ after `make`, writes doc/cells/CELL.md with its layout and capture pictures from
 that run's report, the committed Liberty and the schematics, and
 `make datasheets-check` writes them again into build/datasheets/ and fails when a
 committed figure is more than 1% from the new one, when the text differs, or when
-a drawn cell has no datasheet. The datasheets are committed after the run that
-made them, so each names the commit before its own. `make block` builds the
+a drawn cell has no datasheet. `make` records its commit just before
+`signoff run`, and each datasheet names that commit, so a committed datasheet
+names the commit before its own. `make block` builds the
 deserialiser: the RTL run and the enable proof, then OpenROAD-flow-scripts on
 aglet_dbl rows, `check_power_grid`, OpenSTA at both corners with the layout's
 parasitics, and the routed netlist with its SDF against the reference model
