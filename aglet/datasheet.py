@@ -120,8 +120,8 @@ class Run:
     def check_inputs(self, root):
         """Every file the run read must be unchanged, so that the datasheet describes the tree it was written in."""
         inputs = self.report.get("inputs")
-        if not isinstance(inputs, dict):
-            raise DatasheetError(f"{self.folder / 'report.json'}: no inputs")
+        if not isinstance(inputs, dict) or not inputs:
+            raise DatasheetError(f"{self.folder / 'report.json'}: lists no inputs")
         for name, digest in sorted(inputs.items()):
             path = Path(root) / name
             if not path.is_file():

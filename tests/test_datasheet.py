@@ -181,6 +181,9 @@ def test_changed_input_fails(run_folder, tmp_path):
     edit_report(run_folder, lambda report: report.update(inputs={"cells/y.cdl": "0" * 64}))
     with pytest.raises(DatasheetError, match="the run read cells/y.cdl, which is no longer there"):
         Run(run_folder, tmp_path)
+    edit_report(run_folder, lambda report: report.update(inputs={}))
+    with pytest.raises(DatasheetError, match="lists no inputs"):
+        Run(run_folder, tmp_path)
 
 
 def test_cell_missing_from_liberty_fails(run_folder, tmp_path):

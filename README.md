@@ -149,8 +149,8 @@ aglet_tspcff_1 is a TSPC flip-flop that holds its state on floating nodes, and i
   at tt and ss. The least is 4.07 us, at ff_100C_1v95, which CI does not run (doc/tspcff_1_retention.md). It
   sets S, the limit that doc/deser.md applies to the block. A clock gate that holds CLK low counts toward the
   stop.
-- After a longer stop the state is lost, and reset must be asserted before the first rising clock edge. The
-  clk row of the port table in doc/deser.md states the rule for the block.
+- After a longer stop the stored value is lost, so the design's reset must be asserted before the first rising
+  clock edge. The clk row of the port table in doc/deser.md states the rule for the block.
 
 aglet_plat_1 is a pulsed latch with a negative setup and a long hold, so hold on every path into its D must be
 repaired by the flow or excluded with a reason. The block excludes hold from the shift register to the output

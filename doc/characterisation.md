@@ -249,6 +249,21 @@ scratch run of the same one-slew deck, trtol=3 or reltol=3e-4 cut the time by ab
 `.option bypass=1` changed nothing. A looser step control would change every table of every cell, so it is
 not taken here.
 
+### The datasheet step
+
+`bash .ci/run` on clean clones of commits b31323a (before the datasheets) and de291f1 (with them), run side by side
+on this machine with 2 cores each, took 966 s and 1014 s. The step added 48 s against no allowance of its own.
+
+| part | b31323a | de291f1 | added |
+|---|---|---|---|
+| unit tests | 178 s (487 tests) | 191 s (530 tests) | 13 s |
+| `make datasheets-check` (two sheets, four pictures) | none | 18 s, timed alone on 2 cores | 18 s |
+| install, with matplotlib | 14 s, timed alone | 23 s, timed alone | 8 s |
+| **whole run** | **966 s** | **1014 s** | **48 s** |
+
+The rest of the difference lies within the spread of the signoff checks from run to run. The datasheet step grows
+by about 9 s a cell, one capture run and one layout picture each.
+
 ## Our cells beside sky130_fd_sc_hd__dfxtp_1 at tt
 
 Read from lib/aglet__tt_025C_1v80.lib and the kit's sky130_fd_sc_hd__tt_025C_1v80.lib, at the first point of each
