@@ -8,6 +8,7 @@ import argparse
 import csv
 import functools
 import hashlib
+import importlib.util
 import json
 import math
 import os
@@ -178,6 +179,18 @@ class Run:
         if not path.is_file():
             raise DatasheetError(f"the run has no {name} of bench {bench} at {corner}")
         return path.read_text(errors="replace")
+
+
+@functools.cache
+def energy_bench():
+    """benches/energy.py, whose reader of the energy deck's log the held figures go through."""
+    path = Path(__file__).resolve().parent.parent / "benches" / "energy.py"
+    spec = importlib.util.spec_from_file_location("energy_bench", path)
+    if spec is None or not path.is_file():
+        raise DatasheetError(f"no energy bench at {path}")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 PRINTED = re.compile(r"^(\w+) = (\S+)$")
@@ -516,8 +529,12 @@ def energy(sheet, cell):
     held = []
     for corner in cell.corners:
         text = run.log(f"energy_{cell.short}", corner, "run.log")
-        where = f"bench energy_{cell.short} at {corner}"
-        held.append((corner, *(significant(printed(text, figure, where)) for figure in ("d0_fj", "d1_fj", "clk_a0_fj"))))
+        bench = energy_bench()
+        try:
+            found = bench.figures(text, CORNERS[corner].vdd)
+        except bench.Unjudged as error:
+            raise DatasheetError(f"bench energy_{cell.short} at {corner}: {error}") from None
+        held.append((corner, *(significant(found[figure]) for figure in ("d0_fj", "d1_fj", "clk_a0_fj"))))
     sheet.table(("corner", "D held at 0 (fJ)", "D held at 1 (fJ)", "into CLK at activity 0 (fJ)"), held)
     sheet.add("Energy is the charge from VPWR and into CLK on its rising edges, times VDD, a cycle at 100 MHz with Q "
               "driving one sky130_fd_sc_hd__inv_1 (doc/energy.md). Activity 0 is the mean of D held at 0 and held "
@@ -685,21 +702,11 @@ def describe(case):
 
 def size(path, name, kind="MACRO"):
     """(width, height) in um of a MACRO or SITE in a LEF file."""
-    if kind == "MACRO":
-        try:
-            width, height = liberty.size_of(path, name)
-        except LibertyError as error:
-            raise DatasheetError(str(error)) from None
-        return float(width), float(height)
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
-    block = re.search(rf"^\s*SITE\s+{name}\s*$(.*?)^\s*END\s+{name}\s*$", text, re.M | re.S)
-    found = re.findall(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", block.group(1), re.M) if block else []
-    if len(found) != 1:
-        raise DatasheetError(f"{path}: no single SIZE of SITE {name}")
-    return float(found[0][0]), float(found[0][1])
+        width, height = liberty.size_of(path, name, kind)
+    except LibertyError as error:
+        raise DatasheetError(str(error)) from None
+    return float(width), float(height)
 
 
 def sites(width, site):

@@ -207,18 +207,18 @@ def area_of(lef, cell):
     return float(width * height)
 
 
-def size_of(lef, cell):
-    """(width, height) in um of a cell's MACRO in a LEF file, as Decimals."""
+def size_of(lef, cell, kind="MACRO"):
+    """(width, height) in um of a MACRO or SITE in a LEF file, as Decimals."""
     try:
         text = Path(lef).read_text()
     except OSError as error:
         raise LibertyError(f"{cell}: cannot read its LEF {lef}: {error.strerror}") from None
-    macro = re.search(rf"^\s*MACRO\s+{cell}\s*$(.*?)^\s*END\s+{cell}\s*$", text, re.M | re.S)
+    macro = re.search(rf"^\s*{kind}\s+{cell}\s*$(.*?)^\s*END\s+{cell}\s*$", text, re.M | re.S)
     if not macro:
-        raise LibertyError(f"{lef}: no MACRO {cell}")
+        raise LibertyError(f"{lef}: no {kind} {cell}")
     size = re.findall(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro.group(1), re.M)
     if len(size) != 1:
-        raise LibertyError(f"{lef}: MACRO {cell} needs exactly one SIZE line")
+        raise LibertyError(f"{lef}: {kind} {cell} needs exactly one SIZE line")
     try:
         width, height = (Decimal(value) for value in size[0])
     except ArithmeticError:

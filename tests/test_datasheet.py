@@ -134,14 +134,21 @@ def test_a_value_the_report_does_not_hold_fails(run_folder):
 
 def test_missing_held_figure_fails(run_folder):
     remove_lines(run_folder / "spec" / "energy_tspcff_1" / "ss_100C_1v60" / "run.log", r"^d1_fj")
-    with pytest.raises(DatasheetError, match="printed d1_fj 0 times"):
+    with pytest.raises(DatasheetError, match="energy_tspcff_1 at ss_100C_1v60: missing: d1_fj"):
         sheet(run_folder)
 
 
 def test_held_figure_printed_twice_fails(run_folder):
     path = run_folder / "spec" / "energy_tspcff_1" / "tt_025C_1v80" / "run.log"
     path.write_text(path.read_text() + "d0_fj = 1.0\n")
-    with pytest.raises(DatasheetError, match="printed d0_fj 2 times"):
+    with pytest.raises(DatasheetError, match="d0_fj printed twice"):
+        sheet(run_folder)
+
+
+def test_held_figures_at_another_supply_fail(run_folder):
+    path = run_folder / "spec" / "energy_tspcff_1" / "ss_100C_1v60" / "run.log"
+    path.write_text(path.read_text().replace("1.600000e+00", "1.800000e+00"))
+    with pytest.raises(DatasheetError, match="ran at 1.8 V, not the corner's 1.6 V"):
         sheet(run_folder)
 
 

@@ -429,3 +429,10 @@ def test_lef_file_without_the_cell_fails(tmp_path, capsys):
     assert code == 1
     assert f"no MACRO {CELL}" in capsys.readouterr().err
     assert not (tmp_path / "out.lib").exists()
+
+
+def test_size_of_a_site_and_a_macro():
+    width, height = liberty.size_of(ROOT / "lef" / "aglet_site.lef", "aglet_dbl", "SITE")
+    assert (float(width), float(height)) == (0.46, 5.44)
+    with pytest.raises(liberty.LibertyError, match="no SITE aglet_dbl"):
+        liberty.size_of(ROOT / "lef" / "aglet_tspcff_1.lef", "aglet_dbl", "SITE")
