@@ -413,3 +413,22 @@ it.
        tt 206.0 and 189.5 ps (CI run at ed81749). With equal 0.42 um
        devices the schematic's pulse fell by 105 ps at ss
        (``doc/plat_1_sizing.md``). max_transition stays at 1.0 ns.
+
+Found after the reviews
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - aglet_plat_1's setup for D rising at tt with 1.0 ns CLK and D
+       slews is optimistic by more than the notes' 3.1 ps bound.
+     - medium
+     - Withdraw the bound; the 25 ps step stays a listed miss.
+     - ``plan:miss:characterise/constraint_step``

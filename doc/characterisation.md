@@ -31,8 +31,9 @@ results.json was compared with the former deck's fixed 5 ps step, at tt and ss o
 kept: delays moved by at most 0.22 ps, slews by 0.47 ps, capacitances by 0.24%, energies of 1 fJ or more by
 0.36%, and constraints and leakage not at all. Ten energies under 0.47 fJ moved by up to 10.4 aJ, and a run with
 a fixed 2.5 ps step put them nearer the new figures than the old. The constraint deck still runs each probe with a
-25 ps step, which leaves its figures up to 3.1 ps (median 0.62 ps) from a 5 ps step at tt; that miss stands in
-signoff/pending.
+25 ps step, and no kept run bounds the error that this leaves. aglet_plat_1's setup for D rising at tt with 1.0 ns
+CLK and D slews is optimistic by more than 3.1 ps, where CLK to Q hardly moves with D's arrival. That miss stands
+in signoff/pending.
 
 The copies of the delay deck share their CLK and D waveforms, so that they share breakpoints. The circuit has one
 time axis, so copies with edges of their own would each add their edges' breakpoints and short steps to every
